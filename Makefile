@@ -1,0 +1,98 @@
+# Aldlume build and bench targets. Everything is built from source into build/.
+#   make cosim            the counter for d_cosim: build/counter/col_counter.vvp, and
+#                         build/counter/counter_cosim.inc (the bench include with $ROOT filled in)
+#   make counter-tb       the counter's self-checking bench and reset test in Icarus; prints
+#                         "failures = N" and "reset_unknowns = N" (signoff bench counter_tb)
+#   make counter-cells    the counter synthesised into sky130_fd_sc_hd cells, as the SPICE
+#                         subcircuit build/counter/col_counter_cells.spice (for the power bench)
+#   make counter-gl       the same two benches on the synthesised cell netlist (kit's Verilog models)
+#   make counter-cells-check  the synthesised netlist at transistor level in ngspice on a short line
+#                         with a known code (tests/counter/cells_line.sp; about 4 minutes)
+#   make counter-fault    applies each planted logic fault to a copy and shows that counter-tb catches it
+#   make comparator-case  tests/cases/comparator_counter.sp in plain ngspice at tt (CORNER=ss_cold ...)
+#   make comparator-corners  the same deck at tt, ss_cold, ss_hot and ff_hot
+#   make line             the main job: the whole column converts three lines (dark, 200 e-, 20 e-)
+#                         at tt on transistors, the counter in d_cosim; prints the codes and figures
+#   make test             the project's own tests: Python (sizing script, read-noise integral) in a
+#                         venv of its own, the counter's benches, its planted fault, the cell netlist
+#   make sizing           the follower sizing (model/sf_sizing.py), with its plot in docs/
+#   make signoff          signoff run on every configuration in signoff/ (what CI runs after the tests)
+
+SHELL := /bin/bash
+.SHELLFLAGS := -e -o pipefail -c
+ROOT := $(CURDIR)
+BUILD := $(ROOT)/build
+CNT := $(BUILD)/counter
+PDK_ROOT ?= /opt/pdk
+export PDK_ROOT
+
+RTL := rtl/col_counter.sv
+KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
+
+.PHONY: all cosim counter-tb counter-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
+
+all: cosim counter-cells
+
+# ---- d_cosim ----
+cosim: $(CNT)/col_counter.vvp $(CNT)/counter_cosim.inc
+
+$(CNT)/col_counter.vvp: $(RTL)
+	@mkdir -p $(CNT)
+	iverilog -g2012 -Wall -s col_counter -o $@ $<
+
+$(CNT)/counter_cosim.inc: benches/inc/counter_cosim.inc
+	@mkdir -p $(CNT)
+	sed 's|\$$ROOT|$(ROOT)|g' $< > $@
+
+# ---- counter benches ----
+counter-tb:
+	@tests/counter/run.sh $(RTL) $(CNT)/tb
+
+counter-cells: $(CNT)/col_counter_cells.spice
+
+$(CNT)/col_counter_cells.spice: $(RTL) rtl/synth_cells.sh rtl/cells_to_spice.py
+	rtl/synth_cells.sh $(CNT)
+
+counter-gl: $(CNT)/col_counter_cells.spice
+	@tests/counter/run.sh $(CNT)/col_counter_cells.v $(CNT)/gl \
+	    "$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v" -DFUNCTIONAL -DUNIT_DELAY=#0.1
+
+counter-cells-check: $(CNT)/col_counter_cells.spice
+	@tests/counter/run_cells_line.sh $(CNT)/cells_line
+
+counter-fault:
+	@tests/faults/check_counter_faults.sh
+
+# ---- comparator with the counter in d_cosim ----
+CORNER ?= tt
+comparator-case: cosim
+	@tests/cases/run_comparator_counter.sh $(CORNER) $(BUILD)/cases
+
+comparator-corners: cosim
+	@status=0; for c in tt ss_cold ss_hot ff_hot; do \
+	    tests/cases/run_comparator_counter.sh $$c $(BUILD)/cases || status=1; done; exit $$status
+
+# ---- the main job, the tests, sign-off ----
+VENV := $(BUILD)/venv
+venv: $(VENV)/.done
+$(VENV)/.done: requirements.txt
+	python3 -m venv $(VENV)
+	$(VENV)/bin/pip install -q --disable-pip-version-check -r requirements.txt
+	touch $@
+
+line: cosim
+	signoff sim signoff/aldlume.toml channel --corner tt
+
+py-test: venv
+	$(VENV)/bin/python -m pytest -q tests
+
+test: py-test counter-tb counter-gl counter-fault
+
+sizing: venv
+	$(VENV)/bin/python model/sf_sizing.py --plot docs/sf_sizing.png
+
+signoff: all
+	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c -j 8 ;; esac; done
+
+clean:
+	rm -rf $(CNT) $(BUILD)/cases

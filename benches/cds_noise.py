@@ -1,0 +1,184 @@
+#!/usr/bin/env python3
+"""Read noise of the column chain with CDS, from ngspice .noise spectra.
+
+The deck runs .noise from an AC current into FD to the comparator's first-stage output, with
+each device's contribution, and writes the noise plot as an ASCII raw file. The noise that a
+conversion sees is the output's, at the decision point; correlated double sampling with the
+two decisions T_cds apart weights its power by 4 sin^2(pi f T_cds); the settled signal reaches
+the output with the chain's own gain G_e in V/e-. So
+
+    N = sqrt( integral S_out(f) 4 sin^2(pi f T_cds) df ) / G_e.
+
+G_e comes from the same plot: onoise / inoise is |V_out / I_FD|, and a current i into FD is a
+charge i / (j 2 pi f), so G_e = |V_out / I_FD| 2 pi f_ref e at f_ref = 10 kHz, where the chain
+is settled: above the poles of the weakly conducting switches that hold its floating nodes
+(design review R5: at most a few hundred Hz) and far below its bandwidth.
+The weight oscillates with period 1/T_cds, far faster than log-spaced points can follow above
+about 1 MHz, so each interval [f1, f2] takes the weight's exact integral,
+
+    W = 2 (f2 - f1) - (sin(2 pi f2 T) - sin(2 pi f1 T)) / (pi T),
+
+times the mean of S_out at its two ends (S_out is smooth in f, the weight is not).
+Each device's share comes the same way from its own output density; the shares are summed by
+block, and their powers add up to the total.
+
+Usage: cds_noise.py RAW [RAW2] [--tcds S]
+Prints noise_e, gain_uv_per_e (G_e), noise_<block>_e for each block, and with a second file taken
+with the holding switches' resistance changed tenfold (design review R5), noise_hold2_e and
+noise_hold_change_pct.
+"""
+
+import argparse
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+ELECTRON = 1.602176634e-19
+T_CDS = 3.5e-6
+F_REF = 1e4
+# Sub-components that ngspice lists beside each device's total output noise.
+_PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf|shot)$")
+# Instance paths of the deck (chain_ac.sp) and the block each belongs to; first match wins.
+BLOCKS = [
+    ("xpix.", "pixel_pair"),
+    ("xcb.", "col_bias"),
+    ("xamp.xota.", "ota"),
+    ("xamp.xcap.", "cap_array"),
+    ("xcmp.", "comparator"),
+    ("xbias.", "bias_gen"),
+    ("xload.", "column_load"),
+]
+
+
+class RawError(ValueError):
+    """The raw file is missing, garbled or not a noise plot."""
+
+
+def read_raw(path):
+    """Vectors of the first plot in an ngspice ASCII raw file, as {name: numpy array}."""
+    if not os.path.isfile(path):
+        raise RawError(f"{path}: no such file")
+    lines = open(path, errors="replace").read().split("\n")
+    head = {}
+    names = []
+    i = 0
+    while i < len(lines) and not lines[i].startswith("Variables:"):
+        if ":" in lines[i]:
+            key, _, value = lines[i].partition(":")
+            head[key.strip()] = value.strip()
+        i += 1
+    try:
+        count = int(head["No. Variables"])
+        points = int(head["No. Points"])
+    except (KeyError, ValueError):
+        raise RawError(f"{path}: no variable or point count; not an ASCII raw file") from None
+    if "Noise Spectral Density" not in head.get("Plotname", ""):
+        raise RawError(f"{path}: plot is {head.get('Plotname')!r}, not the noise spectra")
+    for line in lines[i + 1:i + 1 + count]:
+        parts = line.split()
+        if len(parts) < 2:
+            raise RawError(f"{path}: garbled variable line {line!r}")
+        names.append(parts[1])
+    start = i + 1 + count
+    if start >= len(lines) or not lines[start].startswith("Values:"):
+        raise RawError(f"{path}: no Values section")
+    words = " ".join(lines[start + 1:]).split()
+    if len(words) != points * (count + 1):
+        raise RawError(f"{path}: {len(words)} numbers where {points} points of {count} values need {points * (count + 1)}")
+    try:
+        table = np.array(words, dtype=float).reshape(points, count + 1)
+    except ValueError as error:
+        raise RawError(f"{path}: unparsable number ({error})") from None
+    if not np.all(table[:, 0] == np.arange(points)):
+        raise RawError(f"{path}: point indices out of order")
+    return {name: table[:, k + 1] for k, name in enumerate(names)}
+
+
+def interval_weights(f, tcds=T_CDS):
+    """Exact integral of 4 sin^2(pi f T) over each interval [f[k], f[k+1]]."""
+    f = np.asarray(f, dtype=float)
+    if f.ndim != 1 or len(f) < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
+        raise ValueError("frequencies must rise, be positive and number two or more")
+    s = np.sin(2 * np.pi * f * tcds)
+    return 2 * np.diff(f) - np.diff(s) / (np.pi * tcds)
+
+
+def cds_volts(f, density, tcds=T_CDS):
+    """rms volts after CDS of an output noise density (V/rtHz) given at the frequencies f."""
+    p = np.asarray(density, dtype=float) ** 2
+    if not np.all(np.isfinite(p)):
+        raise ValueError("the noise spectrum holds nan or inf")
+    return math.sqrt(float(np.sum(0.5 * (p[1:] + p[:-1]) * interval_weights(f, tcds))))
+
+
+def gain_per_electron(f, onoise, inoise, f_ref=F_REF):
+    """The chain's gain in V/e- at f_ref, from |V_out / I_FD| = onoise / inoise."""
+    f = np.asarray(f, dtype=float)
+    if not f[0] <= f_ref <= f[-1]:
+        raise ValueError(f"the spectrum ({f[0]:g} to {f[-1]:g} Hz) does not reach {f_ref:g} Hz")
+    transfer = np.exp(np.interp(math.log(f_ref), np.log(f), np.log(np.asarray(onoise) / np.asarray(inoise))))
+    gain = transfer * 2 * math.pi * f_ref * ELECTRON
+    if not (math.isfinite(gain) and gain > 0):
+        raise ValueError("the chain's gain is not a positive number")
+    return gain
+
+
+def block_of(name):
+    """The block of a device's output-noise vector: onoise.m.xpix.xsfa.msky130_... -> pixel_pair."""
+    path = re.sub(r"^[a-z]\.", "", re.sub(r"^onoise[._]", "", name.lower()))
+    for prefix, block in BLOCKS:
+        if path.startswith(prefix):
+            return block
+    return "bench"
+
+
+def analyse(vectors, tcds=T_CDS):
+    """(total e- rms, gain in V/e-, {block: e- rms}) from the noise plot's vectors."""
+    for need in ("frequency", "inoise_spectrum", "onoise_spectrum"):
+        if need not in vectors:
+            raise RawError(f"the noise plot has no {need}")
+    f, onoise = vectors["frequency"], vectors["onoise_spectrum"]
+    gain = gain_per_electron(f, onoise, vectors["inoise_spectrum"])
+    total = cds_volts(f, onoise, tcds) / gain
+    devices = {name: v for name, v in vectors.items()
+               if name.startswith("onoise") and name != "onoise_spectrum" and not _PART.search(name)}
+    if not devices:
+        raise RawError("the noise plot has no device contributions (run .noise with points per summary)")
+    # The devices' powers must add up to the total: anything else means a misread file.
+    summed = np.sqrt(sum(v ** 2 for v in devices.values()))
+    if np.max(np.abs(summed / onoise - 1)) > 0.02:
+        raise RawError("the devices' noise does not add up to onoise_spectrum")
+    shares = {}
+    for name, v in devices.items():
+        block = block_of(name)
+        shares[block] = shares.get(block, 0.0) + (cds_volts(f, v, tcds) / gain) ** 2
+    return total, gain, {block: math.sqrt(power) for block, power in shares.items()}
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__.split("\n")[0])
+    parser.add_argument("raw")
+    parser.add_argument("second", nargs="?")
+    parser.add_argument("--tcds", type=float, default=T_CDS)
+    args = parser.parse_args(argv)
+    try:
+        total, gain, shares = analyse(read_raw(args.raw), args.tcds)
+        print(f"noise_e = {total:.6g}")
+        print(f"gain_uv_per_e = {gain * 1e6:.6g}")
+        for block in sorted(shares):
+            print(f"noise_{block}_e = {shares[block]:.6g}")
+        if args.second:
+            other, _, _ = analyse(read_raw(args.second), args.tcds)
+            print(f"noise_hold2_e = {other:.6g}")
+            print(f"noise_hold_change_pct = {abs(other - total) / total * 100:.6g}")
+    except (RawError, ValueError) as error:
+        print(f"Error: cds_noise: {error}")
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,205 @@
+* cap_array: the column amplifier's switched-capacitor network.
+*
+*   VIN --[64 Cu]-- INN --+--[Cu]---------------------------------+-- OUT
+*                         +--S1--A--[63 Cu]--B--S3 (TG)-----------+
+*                         |      S2         S4                    |
+*                         |     VREF       VREF                   |
+*                         +--SAZ (AZ1) ---------------------------+
+*                         +--SAZD (dummy, AZ1B)
+*
+* Gain 64 (G64 high): feedback Cu alone; the 63 switched units have both plates on VREF (S2, S4)
+* and reach INN only through S1's off capacitance (a few fF), so they do not load INN to AC ground
+* (design review R6): noise gain (64 Cu + Cu + C_INN) / Cu, with C_INN the OTA's input (about 60 fF)
+* plus S1, SAZ, SAZD and the wiring below, about 90 fF in all: about 69.6.
+* Gain 1 (G64 low): S1 and S3 put the 63 units in parallel with the fixed one: 64 Cu / 64 Cu.
+* AZ1 high: SAZ closes OUT to INN (the OTA in unity feedback stores its offset on INN).
+*
+* Cu: cap_mim_m3_1 3 x 3 um, C = 2 fF/um^2 x 3.15^2 = 19.8 fF at nominal; each unit its own
+* instance, so each draws its own mismatch: sigma(Cu) = 0.47% / 3.15 = 0.15%, and the gain
+* 64 Cu / Cu has sigma about 0.15% (the fixed unit dominates), against 0.25% allowed with the OTA.
+* 64 Cu = 1.27 pF on the column line, within the 2 to 3 pF that tau_COL assumes.
+* Plates: c0 is the capm top plate, c1 the metal-3 bottom plate (Magic extracts them in that order).
+* Top plates go to INN and A (the high-impedance side), bottom plates to VIN, OUT and B (driven),
+* so the bottom plates' capacitance to the substrate, which the kit's model omits, lands on driven nodes.
+*
+* Controls: AZ1 and G64 are AVDD-domain logic inputs, active high, from a driver with real edges.
+* SAZ's gate is AZ1 itself, so a bench can bias it into weak conduction to hold INN for .op, .ac and
+* .noise with AZ1 open (design review R5). The dummy SAZD gets AZ1B from a local inverter; G64 is
+* inverted once (G64B) and again (G64D) so the gain switches see clean local levels.
+* Junction areas: W x 0.29 um per side (one contact row), perimeter 2 W + 0.58 um.
+
+.subckt cap_array VIN INN OUT VREF AZ1 G64 AVDD AGND
+
+* --- Control inverters: minimum nfet 0.42/0.15, pfet 0.84/0.15 (balanced edges, a few fF of load).
+XIA1N AZ1B AZ1 AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIA1P AZ1B AZ1 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIG1N G64B G64 AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIG1P G64B G64 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XIG2N G64D G64B AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XIG2P G64D G64B AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
+* --- Auto-zero switch OUT-INN and its charge-injection dummy on INN.
+* SAZ 0.84/0.15: about 4 kohm on at VREF, against 1.3 pF on INN (5 ns); its channel and overlap
+* charge leave INN as AZ1 falls, and SAZD (0.42/0.15, half the channel, same overlap per side times
+* two) takes it back as AZ1B rises. Step at OUT: see the datasheet (limit 20 mV at gain 64).
+XSAZ OUT AZ1 INN AGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XSAZD INN AZ1B INN AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --- Gain switches (static during a frame).
+* S1, INN side of the switched units, on at gain 1: nfet 4/0.15, a few hundred ohms at INN = 0.55 V,
+* so its zero with 63 Cu (1.25 pF) stays far above the gain-1 crossover; off at gain 64 with its
+* gate at AGND, leaving about 3 fF (overlap and junction) on INN.
+XS1 A G64B INN AGND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S2 parks A on VREF at gain 64 (carries no signal): minimum nfet.
+XS2 A G64D VREF AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* S3, OUT side, on at gain 1: transmission gate 4/0.15 + 4/0.15, since OUT at gain 1 follows the
+* column's swing above VREF (the nfet alone weakens above about 0.9 V).
+XS3N B G64B OUT AGND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XS3P B G64D OUT AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
+* S4 parks B on VREF at gain 64: minimum nfet.
+XS4 B G64D VREF AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
+* --- Wiring and bottom-plate estimates (schematic only; the drawn array replaces them).
+* INN: about 300 um of metal 4 over the array to the top plates (about 15 fF).
+* VIN, B: 64 (63) metal-3 bottom plates of about 3.6 x 3.6 um, 12.4 aF/um^2 and 41 aF/um to the
+* substrate (Magic's sky130A values), 0.75 fF each, plus their wiring: about 50 fF each.
+* OUT: one bottom plate and about 200 um of metal 2 to the OTA and the comparator (about 10 fF).
+* A: metal 4 among the switched units' top plates (about 10 fF).
+CWINN INN AGND 15f
+CWVIN VIN AGND 50f
+CWB B AGND 50f
+CWOUT OUT AGND 10f
+CWA A AGND 10f
+
+* Input array: 64 units, bottom plate (c1, metal 3) on VIN, top plate (c0, capm) on INN.
+XCI0 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI1 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI2 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI3 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI4 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI5 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI6 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI7 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI8 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI9 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI10 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI11 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI12 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI13 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI14 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI15 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI16 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI17 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI18 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI19 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI20 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI21 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI22 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI23 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI24 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI25 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI26 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI27 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI28 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI29 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI30 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI31 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI32 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI33 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI34 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI35 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI36 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI37 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI38 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI39 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI40 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI41 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI42 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI43 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI44 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI45 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI46 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI47 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI48 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI49 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI50 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI51 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI52 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI53 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI54 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI55 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI56 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI57 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI58 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI59 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI60 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI61 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI62 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCI63 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Feedback unit, always in: top plate on INN, bottom plate on OUT.
+XCF0 INN OUT sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+* Switched feedback units: top plates on node A, bottom plates on node B.
+XCF1 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF2 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF3 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF4 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF5 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF6 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF7 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF8 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF9 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF10 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF11 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF12 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF13 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF14 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF15 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF16 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF17 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF18 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF19 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF20 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF21 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF22 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF23 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF24 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF25 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF26 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF27 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF28 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF29 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF30 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF31 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF32 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF33 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF34 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF35 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF36 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF37 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF38 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF39 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF40 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF41 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF42 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF43 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF44 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF45 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF46 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF47 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF48 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF49 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF50 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF51 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF52 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF53 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF54 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF55 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF56 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF57 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF58 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF59 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF60 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF61 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF62 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+XCF63 A B sky130_fd_pr__cap_mim_m3_1 w=3 l=3
+.ends cap_array

@@ -1,0 +1,58 @@
+// Reset test for col_counter: after rst_n, no output bit may be unknown.
+//
+// Starts with every input unknown and the clock stopped, as at power-up, asserts rst_n and
+// looks at count before any clock edge; then clocks with en low and cmp still unknown (the
+// synchroniser fills with unknowns), then runs one line and looks after every edge.
+// Prints "reset_unknowns = N": the number of count bits found unknown (x or z), summed
+// over every look, and "reset_looks = N".
+`timescale 1ns / 1ps
+
+module tb_col_counter_reset;
+
+    logic       clk, rst_n, cmp, up, en;   // all x at time 0
+    logic [9:0] count;
+
+    col_counter dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .up(up), .en(en), .count(count));
+
+    integer unknowns = 0, looks = 0;
+
+    task automatic look();
+        looks = looks + 1;
+        for (int b = 0; b < 10; b++)
+            if ($isunknown(count[b])) unknowns = unknowns + 1;
+    endtask
+
+    task automatic tick();
+        #5 clk = 1'b1;
+        #1 look();
+        #4 clk = 1'b0;
+    endtask
+
+    initial begin
+        #10 rst_n = 1'b0;           // asynchronous assert, no clock, inputs unknown
+        #1 look();
+        #10 clk = 1'b0; en = 1'b0;   // clock and enable known, cmp and up still unknown
+        #1 look();
+        #10 rst_n = 1'b1;
+        for (int k = 0; k < 8; k++) tick();   // en low: the synchroniser takes cmp = x
+        up = 1'b0; en = 1'b1; cmp = 1'b1;     // a reset window
+        for (int k = 0; k < 64; k++) begin
+            tick();
+            if (k == 20) cmp = 1'b0;
+        end
+        en = 1'b0; up = 1'b1; cmp = 1'bx;     // between windows, clock stopped, cmp unknown
+        #50 cmp = 1'b1; en = 1'b1;            // a signal window
+        for (int k = 0; k < 64; k++) begin
+            tick();
+            if (k == 30) cmp = 1'b0;
+        end
+        en = 1'b0;
+        #10 rst_n = 1'b0;                       // the next line's reset
+        #1 look();
+        if (looks != 139) unknowns = unknowns + 1000;   // the test did not run as written
+        $display("reset_looks = %0d", looks);
+        $display("reset_unknowns = %0d", unknowns);
+        $finish;
+    end
+
+endmodule
