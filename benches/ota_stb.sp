@@ -19,7 +19,8 @@
 * gain at gain 64, G/(1 + 70/A), stays within 1% of its value at OUT = 0.55 V; A is the OTA's
 * incremental DC gain from a DC sweep of a second, open-loop copy of the OTA),
 * hold_gohm, tian_check_pm_deg (the formula on a known loop, below), and from a second copy of the
-* amplifier at gain 64: pm_gain64_deg, ugf_gain64_mhz and noise_gain_g64 (R6, at most 70).
+* amplifier at gain 64: pm_gain64_deg (above 90 deg: the column's RC behind the 64 Cu gives the
+* feedback factor a zero), ugf_gain64_mhz and noise_gain_g64 (R6, at most 70).
 .param vdd=1.8 dvdd=1.8
 .include inc/supplies.inc
 .include inc/bias.inc
@@ -74,7 +75,7 @@ XOSW vref insw osw vbp vbpc vbn vbnc avdd agnd ota
 
 * --- Known loop for the formula (bench-side, ideal): T = gm^2 Rc/(1 + s Rc Cc) x Rab/(1 + s Rab Cab),
 * Rab = 12k || 60k = 10 kohm, Cab = 0.1 pF, gm = 1 mS, Rc = 100 kohm, Cc = 10 pF, and unequal
-* impedances on the two sides of its break. By hand (numpy, 2e6 points a decade): |T| = 1 at
+* impedances on the two sides of its break. By hand (numpy, 2e6 points from 1 kHz to 10 GHz): |T| = 1 at
 * 125.12 MHz, phase margin 51.90 deg. The deck gives pm_deg only if it finds that within 0.5 deg.
 Gref2 rc 0 rb 0 1m
 Rrefc rc 0 100k
@@ -87,6 +88,8 @@ Crefb rb 0 0.05p
 Vrprb rb ra dc 0 ac 1
 Irprb 0 ra dc 0 ac 0
 
+* ngspice's default gmin (1 pS across every junction) would leak pA from INN through the hold and
+* move VAMP's operating point by tens of mV; 1 fS leaves the kit's own junction currents.
 .option gmin=1e-15
 .control
 set num_threads=1

@@ -22,7 +22,7 @@
 .include inc/column.inc
 .include $ROOT/build/counter/col_counter_cells.spice
 
-Xpd pda xpix.fda agnd photodiode n_e=200 t_on=5.65u t_off=5.80u t_edge=5n
+Xpd pda xpix.fda agnd photodiode n_e=200 t_on=5.25u t_off=5.40u t_edge=5n
 Xcnt clk rst_n cmp up en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 dvdd dgnd col_counter_cells
 * the next stage's inputs, one kit inverter a bit
 Xl0 c0 dgnd dgnd dvdd dvdd l0 sky130_fd_sc_hd__inv_1

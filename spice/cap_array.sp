@@ -9,14 +9,16 @@
 *
 * Gain 64 (G64 high): feedback Cu alone; the 63 switched units have both plates on VREF (S2, S4)
 * and reach INN only through S1's off capacitance (a few fF), so they do not load INN to AC ground
-* (design review R6): noise gain (64 Cu + Cu + C_INN) / Cu, with C_INN the OTA's input (about 60 fF)
-* plus S1, SAZ, SAZD and the wiring below, about 90 fF in all: about 69.6.
+* (design review R6): noise gain (64 Cu + Cu + C_INN) / Cu, with C_INN the OTA's input (about 62 fF)
+* plus S1, SAZ, SAZD and the wiring below, about 80 fF in all: 67.8 to 69.3 over the four corners
+* (ota_stb bench, schematic), against 70 allowed.
 * Gain 1 (G64 low): S1 and S3 put the 63 units in parallel with the fixed one: 64 Cu / 64 Cu.
 * AZ1 high: SAZ closes OUT to INN (the OTA in unity feedback stores its offset on INN).
 *
 * Cu: cap_mim_m3_1 3 x 3 um, C = 2 fF/um^2 x 3.15^2 = 19.8 fF at nominal; each unit its own
 * instance, so each draws its own mismatch: sigma(Cu) = 0.47% / 3.15 = 0.15%, and the gain
-* 64 Cu / Cu has sigma about 0.15% (the fixed unit dominates), against 0.25% allowed with the OTA.
+* 64 Cu / Cu has sigma about 0.15% (the fixed unit dominates), against 0.25% allowed with the OTA;
+* the gain_mismatch bench finds 0.145% (30 samples, MOS and MIM mismatch, tt, schematic).
 * 64 Cu = 1.27 pF on the column line, within the 2 to 3 pF that tau_COL assumes.
 * Plates: c0 is the capm top plate, c1 the metal-3 bottom plate (Magic extracts them in that order).
 * Top plates go to INN and A (the high-impedance side), bottom plates to VIN, OUT and B (driven),
@@ -41,14 +43,17 @@ XIG2P G64D G64B AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * --- Auto-zero switch OUT-INN and its charge-injection dummy on INN.
 * SAZ 0.84/0.15: about 4 kohm on at VREF, against 1.3 pF on INN (5 ns); its channel and overlap
 * charge leave INN as AZ1 falls, and SAZD (0.42/0.15, half the channel, same overlap per side times
-* two) takes it back as AZ1B rises. Step at OUT: see the datasheet (limit 20 mV at gain 64).
+* two) takes it back as AZ1B rises. Step at OUT at gain 64, settled, through a 2 kohm driver with
+* 5 ns edges: 1.1 to 7.1 mV over the four corners (gain_mismatch bench, schematic), budget 20 mV.
 XSAZ OUT AZ1 INN AGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSAZD INN AZ1B INN AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- Gain switches (static during a frame).
 * S1, INN side of the switched units, on at gain 1: nfet 4/0.15, a few hundred ohms at INN = 0.55 V,
 * so its zero with 63 Cu (1.25 pF) stays far above the gain-1 crossover; off at gain 64 with its
-* gate at AGND, leaving about 3 fF (overlap and junction) on INN.
+* gate at AGND, leaving about 3 fF (overlap and junction) on INN. Its junction on INN is about half
+* of INN's leakage at 85 C: VAMP drifts 0.16 to 0.18 mV/us at ss_hot and ff_hot with AZ1 open (about
+* 0.7 mV over a 4.5 us CDS interval, a quarter of a count); S1 at W = 1 halves that drift.
 XS1 A G64B INN AGND sky130_fd_pr__nfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 * S2 parks A on VREF at gain 64 (carries no signal): minimum nfet.
 XS2 A G64D VREF AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42

@@ -40,7 +40,7 @@ X2 F2 INN TAIL TAIL sky130_fd_pr__pfet_01v8_lvt w=20 l=1 ad=5.8 as=5.8 pd=40.58 
 * Mirror sinks, 9 uA each: 13.5/3 over about 9 kohm of poly. The sinks carry the input current and
 * the branch current, so undegenerated their gm (127 uS) exceeds the pair's and they would set the
 * OTA's noise (0.9 e- each at the sense node, CDS-weighted, a fifth of its power 1/f). With gm R = 1.1 their
-* noise current falls by (1 + gm R)^2 and the resistor's own 4kT/R takes its place: 0.37 + 0.26 e-
+* noise current falls by (1 + gm R)^2 and the resistor's own 4kT/R takes its place: 0.39 + 0.28 e-
 * (device + resistor) each. The 80 mV across R still leaves the sink at V_DS 0.18 to 0.24 V against
 * V_DSAT 0.11 to 0.15 V. L = 3 keeps the gates near 0.23 pF each: the mirror pole at D1, which
 * degeneration lowers, then stays far enough above the gain-1 crossover (PM about 70 deg).
@@ -72,10 +72,11 @@ XP2 S2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58
 XPC1 D1 VBPC S1 AVDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XPC2 OUT VBPC S2 AVDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* Output load, MIM 8.5 x 8.5 um, about 150 fF: with the comparator's input, the feedback unit, the
-* cascodes' drains and the wiring, the load at gain 64 is above 300 fF (C_L,eff), which sets the
-* band (gain-64 -3 dB bandwidth 0.55 MHz at ss_hot, 0.67 MHz at tt) and so the OTA's thermal noise.
-* At 200 fF ss_hot fell to 0.48 MHz.
+* Output load, MIM 10.35 x 10.35 um, about 220 fF: with the comparator's input (27 fF while it
+* auto-zeroes), the feedback unit, the cascodes' drains and the wiring, the load at gain 64 is about
+* 300 fF (C_L,eff), which sets the band (gain-64 -3 dB bandwidth 0.56 MHz at ss_hot, 0.68 MHz at tt,
+* a .noise/.ac run of the ota_stb circuit) and so the OTA's thermal noise: more load would cut the
+* noise below its 0.8 e- share only at the cost of the 0.5 MHz band.
 XCL OUT AGND sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
 
 * Wiring estimates (schematic only; the drawn cell replaces them): D1 and the fold nodes run about

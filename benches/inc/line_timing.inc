@@ -1,27 +1,24 @@
 * Bench-side timing generator of the column: one line every 12 us, repeated without end.
-* Times follow the architecture's line timing, with each ramp started four amplifier time constants
-* (1.28 us) before its count window, from 0.429 V above the ramp's auto-zero level, the same in both
-* conversions, so that the ramp's pull on VAMP through the comparator's input capacitors has settled
-* equally when counting starts.
+* Times are the architecture's line timing (design review R3, R4), with SMP added for col_bias.
 *   t (us)        event
 *   0.00-11.90    RS (row select, active low) on; 11.9-12.0 off (next row)
 *   0.01-0.05     counter reset (rst_n low; d_cosim passes changes, not the starting level)
-*   0.00-2.40     AZ1 closed        0.00-3.40 AZ2 closed
-*   0.10-0.40     RST high (FD reset)
 *   0.00-1.90     SMP high: col_bias samples VBP; it opens 0.5 us before AZ1, so that COL has
 *                 settled from the switch's charge (four tau_COL) when AZ1 stores the reset level
-*   3.50-3.55     RAMP steps up 0.429 V; falls at 0.3 V/us from 3.55
-*   4.831-5.471   reset count window: en high, up low, 64 clocks (rising edges 4.835 ... 5.465);
-*                 at 4.831 the ramp is 45 mV (15 counts) above its auto-zero level
-*   5.52-5.57     RAMP back to its auto-zero level
-*   5.60-5.90     TX high (transfer)
-*   6.97-7.02     RAMP steps up 0.429 V; falls from 7.02
+*   0.00-2.40     AZ1 closed        0.00-3.40 AZ2 closed
+*   0.10-0.40     RST high (FD reset)
+*   4.35-4.40     RAMP steps 45 mV (15 counts) above its auto-zero level, then falls at 0.3 V/us
+*   4.401-5.041   reset count window: en high, up low, 64 clocks (rising edges 4.405 ... 5.035)
+*   5.04-5.09     RAMP back to its auto-zero level
+*   5.20-5.50     TX high (transfer)
 *   7.00-11.90    up high
-*   8.301-10.861  signal count window: 256 clocks (rising edges 8.305 ... 10.855)
-*   10.86-10.91   RAMP back
+*   7.85-7.90     RAMP steps 45 mV above its auto-zero level, then falls
+*   7.901-10.461  signal count window: 256 clocks (rising edges 7.905 ... 10.455)
+*   10.46-10.51   RAMP back
 * Every line goes through a driver impedance with real edges: row lines (RS, RST, TX) 5 kohm and
-* 10 to 50 ns edges (a row driver across the array), AVDD-domain controls (SMP, AZ1, AZ2, G64) 2 kohm and
-* 5 ns, the ramp 1 kohm (the ramp buffer's output), the counter's DVDD-domain inputs 200 ohm and 0.2 ns.
+* 10 to 50 ns edges (a row driver across the array), AVDD-domain controls (SMP, AZ1, AZ2, G64) 2 kohm
+* and 5 ns, the ramp 1 kohm (the ramp buffer's output), the counter's DVDD-domain inputs 200 ohm and
+* 0.2 ns.
 * Parameters (defaults here; a deck may set them after this file): ramp_az (the ramp's auto-zero
 * level), tx_lo, tx_hi, rst_lo, rst_hi, rs_on (pixel gate levels), g64 (1: gain 64, 0: gain 1).
 .param ramp_az=1.0 tx_lo=-0.3 tx_hi={vdd} rst_lo=-0.3 rst_hi={vdd} rs_on=-0.3 g64=1
@@ -31,7 +28,7 @@ Vrs_src rs_src 0 pwl(0 {rs_on} 11.9u {rs_on} 11.92u {vdd} 11.98u {vdd} 12u {rs_o
 Rrs_drv rs_src rsa_n 5k
 Vrst_src rst_src 0 pwl(0 {rst_lo} 0.1u {rst_lo} 0.11u {rst_hi} 0.39u {rst_hi} 0.4u {rst_lo} 12u {rst_lo}) r=0
 Rrst_drv rst_src rsta 5k
-Vtx_src tx_src 0 pwl(0 {tx_lo} 5.6u {tx_lo} 5.61u {tx_hi} 5.85u {tx_hi} 5.9u {tx_lo} 12u {tx_lo}) r=0
+Vtx_src tx_src 0 pwl(0 {tx_lo} 5.2u {tx_lo} 5.21u {tx_hi} 5.45u {tx_hi} 5.5u {tx_lo} 12u {tx_lo}) r=0
 Rtx_drv tx_src txa 5k
 
 * Column controls (AVDD domain): col_bias's sampling, the amplifier's and the comparator's auto-zero.
@@ -45,16 +42,16 @@ Vg64_src g64_src 0 dc {g64*vdd}
 Rg64_drv g64_src g64 2k
 
 * Ramp, 0.3 V/us (3 mV a 10 ns count), through the ramp buffer's output impedance.
-Vramp_src ramp_src 0 pwl(0 {ramp_az} 3.5u {ramp_az} 3.55u {ramp_az+0.429} 5.47u {ramp_az+0.429-0.3*1.92} 5.52u {ramp_az}
-+ 6.97u {ramp_az} 7.02u {ramp_az+0.429} 10.86u {ramp_az+0.429-0.3*3.84} 10.91u {ramp_az} 12u {ramp_az}) r=0
+Vramp_src ramp_src 0 pwl(0 {ramp_az} 4.35u {ramp_az} 4.4u {ramp_az+0.045} 5.04u {ramp_az+0.045-0.3*0.64} 5.09u {ramp_az}
++ 7.85u {ramp_az} 7.9u {ramp_az+0.045} 10.46u {ramp_az+0.045-0.3*2.56} 10.51u {ramp_az} 12u {ramp_az}) r=0
 Rramp_drv ramp_src ramp 1k
 
 * Counter inputs (DVDD domain). The column clock runs only in the two count windows (design review R7).
 Vclk_raw clk_raw 0 pulse(0 {dvdd} 5n 0.2n 0.2n 4.8n 10n)
-Vwin win 0 pwl(0 0 4.831u 0 4.832u 1 5.471u 1 5.472u 0 8.301u 0 8.302u 1 10.861u 1 10.862u 0 12u 0) r=0
+Vwin win 0 pwl(0 0 4.401u 0 4.402u 1 5.041u 1 5.042u 0 7.901u 0 7.902u 1 10.461u 1 10.462u 0 12u 0) r=0
 Bclk clk_gated 0 v = v(clk_raw)*v(win)
 Rclk_drv clk_gated clk 200
-Ven_src en_src 0 pwl(0 0 4.831u 0 4.832u {dvdd} 5.471u {dvdd} 5.472u 0 8.301u 0 8.302u {dvdd} 10.861u {dvdd} 10.862u 0 12u 0) r=0
+Ven_src en_src 0 pwl(0 0 4.401u 0 4.402u {dvdd} 5.041u {dvdd} 5.042u 0 7.901u 0 7.902u {dvdd} 10.461u {dvdd} 10.462u 0 12u 0) r=0
 Ren_drv en_src en 200
 Vup_src up_src 0 pwl(0 0 7u 0 7.001u {dvdd} 11.9u {dvdd} 11.901u 0 12u 0) r=0
 Rup_drv up_src up 200

@@ -56,3 +56,69 @@
   Cause: stage 1's output bandwidth (tens of MHz) passes its thermal noise. Fix, partial: 9.2 fF
   MIM on O1, 0.4 to 0.6 e- for 2 to 5 ns more delay (16 to 21 ns); 15 fF would reach 0.37 e- at tt
   with 24.6 ns at ss_hot, too close to the 30 ns limit with mismatch. Open: still over 0.3 e-.
+
+## ota, cap_array, col_amp and their benches
+
+- First OTA cut (lvt pair 40/0.5, cascodes at L = 0.5): A0 61.6 dB at tt (target 70). Cause: the
+  pair's drain conductance (4.4 uS at 6 uA) and the L = 0.5 cascodes' gm/gds of 84 on the fold.
+  Fix: pair 20/1, cascodes at L = 1 and twice the contract's W a uA: 72 to 75 dB.
+- PMOS cascodes at L = 1 and the contract's W/L left the VBP sources at V_SD 0.15 V (triode, gds
+  5.5 uS): a pfet at L = 1 needs more V_SG than at L = 0.5. Fix: wider cascodes (then L = 2, below).
+- OUT's top at ss_hot 1.21 V (R8 asks 1.25). Causes: VBPC leaves the sources 0.24 to 0.27 V at
+  85 C, and with 3 uA a branch the L = 1 cascode lost its gm/gds at 0.13 V. Fix: 2 uA a branch
+  (tail 14 uA), cascodes 28/2: 1.253 V. Open: no margin; VBPC at 0.2 V when hot would give 40 mV.
+- OTA noise 1.44 e- at the sense node (CDS-weighted, .noise estimate; share 0.8). Cause: the
+  mirror sinks carry input plus branch current, gm 127 uS against the pair's 89, 0.9 e- each.
+  Fix: 9 kohm of res_high_po under each sink (gm R = 1.1): 0.98 e-. Open: 0.80 to 1.21 e- over
+  the corners, still above the 0.8 share; the lvt pair's thermal noise (0.43 e- each) now leads.
+- The degeneration halved the mirror's effective gm and PM at gain 1 fell to 62.7 deg. Fix: sinks
+  18/4 -> 13.5/3 (gate 0.39 -> 0.23 pF each): 69.4 to 72.4 deg.
+- 200 fF of load MIM (with a 100 fF stand-in for the comparator) put the gain-64 bandwidth at
+  476 kHz at ss_hot (target 500). Fix: 220 fF with the real comparator (27 fF): 559 kHz.
+- ota_stb: a Newton search for INN's hold (gate level from gds) oscillated at ss_hot, where the
+  offset that leakage builds across the switch changes its gds. Fix: bisection on the gate level.
+- ota_stb: with gmin 1 fS every DC point of the output-range sweep falls back to gmin stepping
+  inside the comparator (0.25 s a point at ff_hot; 4 minutes a corner). Fix: coarse then fine
+  sweep, 300 points; the bench takes 1 to 2 minutes a corner.
+- gain_mismatch read sigma/mean 0.39% (MIM alone gives 0.16%). Causes: signoff's reltol 1e-4 lets
+  the 1.3 V column node err by about 10 uV, which moves from sample to sample against a 2 mV
+  step; and the gain read began 1 us after AZ1, while AZ1's charge on the column line was still
+  returning through the column's RC, amplified 64 times. Fix: reltol 1e-6 in the deck, reads at
+  6 and 11 us: 0.145%.
+- gain_mismatch drifted 0.15 to 0.5 mV over the read with ngspice's 1 pS gmin across INN's
+  junctions. Fix: gmin 1 fS in the deck; the kit's junction leakage stays (S1 about half of it).
+
+## bias_gen, col_bias's sampled gates, the column benches
+
+- Supply rejection 31.6 dB at tt (limit 34; psrr bench, first run). Causes, found by replacing
+  parts with quiet ones in copies of the deck: VBP's tracking of AVDD at 1 MHz (col_bias's
+  gm_cs x 0.9% error) and the 239 off row-select gates on a one-section RC rail. Fix: a second RC
+  section on the row-select off rail; col_bias's gates held on capacitance to AVDD (below): 47 dB.
+- Read noise 5.7 e- rms at tt (limit 6, budget 2.2): bias_gen's reference diode and VBP leg gave
+  4.6 e- through col_bias (gm_cs / gm_SF = 0.8), and a 230 kohm / 3.4 pF low-pass put in front of
+  col_bias's gates for rejection added 1.9 e- of its own resistor's noise. Fix: col_bias samples VBP
+  once a line (SMP) and holds it on 3.4 pF to AVDD; the frozen noise cancels in CDS: 2.7 e-.
+- The sampling switch first opened with AZ1 (2.4 us): its charge stepped I_SF just as AZ1 stored
+  the reset level, and COL moved 1 to 5 counts between AZ1 and the reset conversion. Fix: SMP ends
+  at 1.9 us, four tau_COL before AZ1 opens: 0.8 to 2 counts, the rest FD's leakage at 85 C.
+- The channel's gain read on its own amplifier gave 59.6 instead of 62.5: read across the reset
+  ramp, VAMP carried the ramp's pull through the comparator's capacitors. Fix: read at 3.35 us and
+  7.85 us of the line (6.9 us before the timing returned to the plan's), where no ramp moves.
+- read_noise first gave 5.5e5 e-: dividing each frequency's noise by the chain's transfer there
+  blew up below the holding switches' poles (a few hundred Hz) and wherever the chain rolls off.
+  Fix: the output's noise power is weighted by CDS and integrated, then referred by the chain's
+  settled gain (at 10 kHz), which is what a conversion sees.
+- The holding levels of R5 sit near logic thresholds: cap_array's AZ1B inverter, input at the
+  AZ1 hold level, passed supply ripple with gain into INN through the dummy's gate, and psrr moved
+  8% with the hold. Fix: the deck sets the derived controls as they stand during the ramps (AZ1B
+  at AVDD, the comparator's AZ2 pin low with stage 2 released) and biases only the switch gates.
+- With INN held at 100 Gohm the operating point at 85 C railed VAMP: a subthreshold switch passes
+  at most about n kT/q / R (0.3 pA), less than INN's junction leakage there (about 3 pA, mostly the
+  wide gain switch S1). Open: R5's tenfold check at 85 C (docs/review.md).
+- power took 29 minutes for one 12 us line: the 96 kit cells' 1,900 devices make each time point
+  25 times dearer (KLU hung in the transient). Fix, partial: a 10 ns longest step and reltol 1e-3
+  for this bench alone (63,647 time points); it stays the longest bench of CI.
+- Each ramp first started 1.28 us before its count window (four tau_amp), as a review case asked,
+  against the ramp's pull on VAMP through the comparator's capacitors. With Cs = 26.6 fF that pull
+  is small, and the early start read 20 e- 1 count high and 200 e- 1.87% high (channel bench at
+  tt). Fix: back to the plan's timing: 20 e- within 0.17 counts of P / 10, 200 e- within 0.15%.
