@@ -1,4 +1,4 @@
-* gain_mismatch: the column amplifier's gain at gain 64, from a small settled step (transient)
+* gain_mismatch: the column's gain at gain 64, from a small settled step (transient)
 *
 * The amplifier auto-zeroes (AZ1 high) and AZ1 opens at 2.4 us, as in a line. VAMP and VIN are read
 * at 6.0 us, when AZ1's step has settled on VAMP and on the column (the charge it leaves on the column
@@ -7,8 +7,17 @@
 * constants of the column's RC (the slower pole) later. The gain is
 *   gain = -(VAMP(11.0 us) - VAMP(6.0 us)) / (VIN(11.0 us) - VIN(6.0 us))
 * with VIN taken at the amplifier's pin, so the column's source impedance does not enter; about 64.
+* That is amp_gain. The conversion weighs VAMP against the ramp through the comparator's two input
+* capacitors, so their ratio is part of the column's gain too: at the comparator's summing node X,
+*   dX = (Cs_v dVAMP + Cs_r dRAMP) / C_X,
+* and a conversion ends where dX = 0, after dRAMP = -(Cs_v / Cs_r) dVAMP. So the ramp steps too, at
+* the same moment as the column, by about the opposite of VAMP's step (-0.126 V), which leaves X
+* within a few tenths of a mV of its auto-zero level (the comparator's first stage stays linear),
+* and the ramp step that would have returned X exactly is dRAMP - dX C_X / Cs_r, with C_X / Cs_r
+* at its nominal 2.13 (an error of a few % on a correction of about 0.2%). The column's gain is
+*   gain = (dRAMP - dX 2.13) / dVIN     (ramp volts per column volt, about 64)
 * The row takes 30 fixed-seed samples at tt with MOS and MIM mismatch (signoff draws them) and
-* judges sigma/mean. Also printed: az1_step_mv (VAMP at 6.0 us minus VAMP just before AZ1 opens,
+* judges sigma/mean of gain. Also printed: az1_step_mv (VAMP at 6.0 us minus VAMP just before AZ1 opens,
 * signed; budget 20 mV, design review R4), gain_check (the same reads on an ideal inverting gain of
 * exactly 64 behind the same column RC, bench-side: gain is printed only if that reads 64 within
 * 0.01%) and drift_uv_per_us (VAMP's slope over the last 0.5 us,
@@ -23,11 +32,11 @@
 
 XAMP vin vamp vref az1 g64 vbp vbpc vbn vbnc avdd agnd col_amp
 
-* The comparator on VAMP, auto-zeroed until 3.4 us as in a line, RAMP held at its auto-zero level
-* through the ramp buffer's 1 kohm (no ramp: the comparator is the load, not under test).
+* The comparator on VAMP, auto-zeroed until 3.4 us as in a line, RAMP through the ramp buffer's
+* 1 kohm, at its auto-zero level until it steps with the column (above).
 XCMP vamp ramp az2 cmp vbp vbn avdd agnd dvdd dgnd comparator
 .param ramp_az=1.0
-Vramp_src ramp_src 0 dc {ramp_az}
+Vramp_src ramp_src 0 pwl(0 {ramp_az} 6.1u {ramp_az} 6.105u {ramp_az-0.126})
 Rramp_drv ramp_src ramp 1k
 
 * Column line (bench-side estimate): about 100 kohm (1/gm_SF) and 2 pF (239 n-wells and wire),
@@ -94,13 +103,29 @@ if abs(dvin) < 1m
   quit 1
 end
 let g = -(vamp3 - vamp2)/dvin
+let x1 = 0
+let x2 = 0
+let r1 = 0
+let r2 = 0
+meas tran x1 find v(xcmp.x) at=6.0u
+meas tran x2 find v(xcmp.x) at=11.0u
+meas tran r1 find v(ramp) at=6.0u
+meas tran r2 find v(ramp) at=11.0u
+if (x1 = 0) | (x2 = 0) | (r1 = 0) | (r2 = 0) | (abs(r2 - r1) < 0.1)
+  echo "ERROR: a measure at the comparator failed"
+  quit 1
+end
+let dx_mv = (x2 - x1) * 1000
+let gc = ((r2 - r1) - (x2 - x1) * 2.13) / dvin
 let step_mv = (vamp2 - vamp0)*1000
 let drift = (vamp3 - vamp4)/0.5*1e6
 echo "op: vamp before AZ1 opens = $&vamp0 V, vin = $&vin1 V, step at vin = $&dvin V"
 echo "az1_step_mv = $&step_mv"
+echo "amp_gain = $&g"
+echo "x_residual_mv = $&dx_mv"
 echo "drift_uv_per_us = $&drift"
 if abs(gk/64 - 1) < 1e-4
-  echo "gain = $&g"
+  echo "gain = $&gc"
 else
   echo "ERROR: the reads give $&gk on a gain of exactly 64"
 end

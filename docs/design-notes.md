@@ -122,3 +122,7 @@
   against the ramp's pull on VAMP through the comparator's capacitors. With Cs = 26.6 fF that pull
   is small, and the early start read 20 e- 1 count high and 200 e- 1.87% high (channel bench at
   tt). Fix: back to the plan's timing: 20 e- within 0.17 counts of P / 10, 200 e- within 0.15%.
+- gain_mismatch first read the amplifier's gain at VAMP alone (sigma/mean 0.146%, 30 samples at
+  tt), which leaves out the comparator's two input capacitors, whose ratio weighs VAMP against the
+  ramp in every conversion. Fix: the ramp steps with the column and the deck reads the ramp step
+  that returns the summing node to its auto-zero level: 0.255% over the same 30 samples.
