@@ -5,23 +5,28 @@
 *                         |      S2         S4                    |
 *                         |     VREF       VREF                   |
 *                         +--SAZ (AZ1) ---------------------------+
-*                         +--SAZD (dummy, AZ1B)
+*                         +--SAZD (dummy, AZ1B)                   |
+*                                                  AGND--SG1--NL--[CG1]--+  (gain-1 load)
+*                                                             +--SN------+  (SN on at gain 64)
 *
 * Gain 64 (G64 high): feedback Cu alone; the 63 switched units have both plates on VREF (S2, S4)
 * and reach INN only through S1's off capacitance (a few fF), so they do not load INN to AC ground
 * (design review R6): noise gain (64 Cu + Cu + C_INN) / Cu, with C_INN the OTA's input (about 62 fF)
-* plus S1, SAZ, SAZD and the wiring below, about 80 fF in all: 67.8 to 69.3 over the four corners
-* (ota_stb bench, schematic), against 70 allowed.
-* Gain 1 (G64 low): S1 and S3 put the 63 units in parallel with the fixed one: 64 Cu / 64 Cu.
+* plus S1, SAZ, SAZD and the wiring below, about 80 fF in all: 68.2 to 69.6 over the four corners
+* (ota_stb bench, from its broken loop at 10 kHz), 64.8 to 65.0 in the closed loop (read_noise
+* bench, the row), against 70 allowed (schematic).
+* Gain 1 (G64 low): S1 and S3 put the 63 units in parallel with the fixed one: 64 Cu / 64 Cu,
+* and SG1 grounds CG1, which the OTA needs on OUT at gain 1 only (its own load is sized for gain 64).
 * AZ1 high: SAZ closes OUT to INN (the OTA in unity feedback stores its offset on INN).
 *
 * Cu: cap_mim_m3_1 3 x 3 um, C = 2 fF/um^2 x 3.15^2 = 19.8 fF at nominal; each unit its own
 * instance, so each draws its own mismatch: sigma(Cu) = 0.47% / 3.15 = 0.15%, and the gain
 * 64 Cu / Cu has sigma about 0.15% (the fixed unit dominates), against 0.25% allowed with the OTA;
-* the gain_mismatch bench finds 0.145% (30 samples, MOS and MIM mismatch, tt, schematic).
+* the gain_mismatch bench, which reads the conversion gain with the comparator's two capacitors,
+* finds 0.26% (30 samples, MOS and MIM mismatch, tt, schematic).
 * 64 Cu = 1.27 pF on the column line, within the 2 to 3 pF that tau_COL assumes.
 * Plates: c0 is the capm top plate, c1 the metal-3 bottom plate (Magic extracts them in that order).
-* Top plates go to INN and A (the high-impedance side), bottom plates to VIN, OUT and B (driven),
+* Top plates go to INN, A and NL (the high-impedance side), bottom plates to VIN, OUT and B (driven),
 * so the bottom plates' capacitance to the substrate, which the kit's model omits, lands on driven nodes.
 *
 * Controls: AZ1 and G64 are AVDD-domain logic inputs, active high, from a driver with real edges.
@@ -43,8 +48,10 @@ XIG2P G64D G64B AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 
 * --- Auto-zero switch OUT-INN and its charge-injection dummy on INN.
 * SAZ 0.84/0.15: about 4 kohm on at VREF, against 1.3 pF on INN (5 ns); its channel and overlap
 * charge leave INN as AZ1 falls, and SAZD (0.42/0.15, half the channel, same overlap per side times
-* two) takes it back as AZ1B rises. Step at OUT at gain 64, settled, through a 2 kohm driver with
-* 5 ns edges: 1.1 to 7.1 mV over the four corners (gain_mismatch bench, schematic), budget 20 mV.
+* two) takes it back as AZ1B rises. Step at OUT at gain 64, 1 us after AZ1 opens through a 2 kohm
+* driver with 5 ns edges, COL's drift included: -1.1 to 11.1 mV over the four corners (channel
+* bench, schematic; 11.1 at ff_hot, 6.1 there with the OTA's earlier 220 fF on OUT, where more of
+* the switch's charge went to OUT), budget 20 mV.
 XSAZ OUT AZ1 INN AGND sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XSAZD INN AZ1B INN AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
@@ -64,16 +71,35 @@ XS3P B G64D OUT AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * S4 parks B on VREF at gain 64: minimum nfet.
 XS4 B G64D VREF AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
+* --- Gain-1 load. The OTA carries 76 fF on OUT, sized for gain 64, where more load would slow VAMP's
+* tracking of the column line after the transfer (ota.sp). Gain 1 has the largest feedback factor
+* and needs about 220 fF for its phase margin (69.5 to 72.6 deg at the four corners, ota_stb bench,
+* schematic; 63 to 64 deg without CG1). CG1, MIM 8.35 x 8.35 um (2 fF/um^2 x 8.5^2 = 145 fF), is
+* grounded by SG1 at gain 1 only. SG1, nfet 2/0.5 with its gate at G64B, is 1.2 to 1.6 kohm on
+* (one-device .op, ff_hot and ss_hot): a zero with CG1 near 700 MHz, far above the 8 to 9 MHz
+* crossover; L = 0.5 rather than 0.15 cuts its leakage from NL at gain 64 from 50 to 9 pA (ff_hot,
+* 1 V across it), which OUT supplies through SN. At gain 64 SN ties NL to OUT, so CG1 holds no
+* charge and loads nothing; OUT sees only NL's junctions and wire (about 3 fF). Left floating
+* instead, NL followed OUT down when TX rails it and dipped to -0.4 V (ss_hot), forward-biasing
+* SG1's junction into the substrate beside the array (about 14 fC a line). SN, minimum nfet with
+* its gate at G64D, conducts whenever OUT is below about 0.8 V, so NL can never go below OUT; above
+* that it is off with no charge on CG1 and NL follows OUT through it.
+XCG1 NL OUT sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
+XSG1 NL G64B AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN NL G64D OUT AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+
 * --- Wiring and bottom-plate estimates (schematic only; the drawn array replaces them).
 * INN: about 300 um of metal 4 over the array to the top plates (about 15 fF).
 * VIN, B: 64 (63) metal-3 bottom plates of about 3.6 x 3.6 um, 12.4 aF/um^2 and 41 aF/um to the
 * substrate (Magic's sky130A values), 0.75 fF each, plus their wiring: about 50 fF each.
-* OUT: one bottom plate and about 200 um of metal 2 to the OTA and the comparator (about 10 fF).
+* OUT: two bottom plates (Cu and CG1) and about 200 um of metal 2 to the OTA and the comparator
+* (about 12 fF). NL: a few um of metal 1 between CG1 and SG1 (about 1 fF).
 * A: metal 4 among the switched units' top plates (about 10 fF).
 CWINN INN AGND 15f
 CWVIN VIN AGND 50f
 CWB B AGND 50f
-CWOUT OUT AGND 10f
+CWOUT OUT AGND 12f
+CWNL NL AGND 1f
 CWA A AGND 10f
 
 * Input array: 64 units, bottom plate (c1, metal 3) on VIN, top plate (c0, capm) on INN.

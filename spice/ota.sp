@@ -5,7 +5,7 @@
 *           XT (14 u)           XP1 (2 u)          XP2 (2 u)        PMOS sources on VBP
 *           |                   S1                 S2
 *         TAIL                  XPC1 (VBPC)        XPC2 (VBPC)      PMOS cascodes
-*        /    \                 D1 -----+          OUT ---+-- XCL (load, MIM)
+*        /    \                 D1 -----+          OUT ---+-- XCL (gain-64 load, MIM)
 *   INP-X1    X2-INN            XNC1 (VBNC)        XNC2 (VBNC)      NMOS cascodes
 *       |      |                F1                 F2
 *       +------|----------------+                  |
@@ -72,12 +72,23 @@ XP2 S2 VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 m=2 ad=0.58 as=0.58 pd=4.58
 XPC1 D1 VBPC S1 AVDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 XPC2 OUT VBPC S2 AVDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 ps=56.58
 
-* Output load, MIM 10.35 x 10.35 um, about 220 fF: with the comparator's input (27 fF while it
-* auto-zeroes), the feedback unit, the cascodes' drains and the wiring, the load at gain 64 is about
-* 300 fF (C_L,eff), which sets the band (gain-64 -3 dB bandwidth 0.56 MHz at ss_hot, 0.68 MHz at tt,
-* a .noise/.ac run of the ota_stb circuit) and so the OTA's thermal noise: more load would cut the
-* noise below its 0.8 e- share only at the cost of the 0.5 MHz band.
-XCL OUT AGND sky130_fd_pr__cap_mim_m3_1 w=10.35 l=10.35
+* Output load at gain 64, MIM 6 x 6 um, about 76 fF: with the comparator's input (27 fF while it
+* auto-zeroes), the feedback unit, the cascodes' drains, cap_array's parked gain-1 load and the
+* wiring, about 150 fF (C_L,eff); gain-64 loop crossover 1.5 to 1.9 MHz over the four corners
+* (ota_stb bench's gain-64 copy, schematic). This load trades read noise against how closely VAMP
+* follows the column line after the transfer. TX's kick rails the amplifier; the column line then
+* comes back with a tail of its own (0.10 to 0.14 mV/us at COL at 85 C on the channel bench's
+* column without amplifier, when the dark line crosses 2.6 us after TX falls), and VAMP lags that
+* by about G tau dCOL/dt. With 220 fF here the amplifier added 1.9 counts (1.2 %) at ss_hot to what
+* an amplifier without lag would read from the same column waveform, most of it on the dark line,
+* and code_error_pct was 2.96 %; with 76 fF it adds 0.4 count (0.25 %), and code_error_pct is 0.14
+* to 1.41 % over the four corners (channel bench, schematic).
+* The amp_recovery case (tests/cases, schematic) recovers to 0.1 count 1.8 to 2.0 us after TX
+* falls, against 2.5 to 2.8 us with 220 fF. The price is band for the follower's, col_bias's and
+* the OTA's white noise: read noise 2.55 -> 2.86 e- at tt, 2.30 to 3.01 -> 2.56 to 3.40 e- over
+* the corners (read_noise bench, an estimate from .noise). Gain 1 needs about 220 fF for its phase
+* margin: cap_array switches the other 145 fF in at gain 1 only.
+XCL OUT AGND sky130_fd_pr__cap_mim_m3_1 w=6 l=6
 
 * Wiring estimates (schematic only; the drawn cell replaces them): D1 and the fold nodes run about
 * 30 um on metal 1 between device rows (about 3 fF each).

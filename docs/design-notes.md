@@ -126,3 +126,37 @@
   tt), which leaves out the comparator's two input capacitors, whose ratio weighs VAMP against the
   ramp in every conversion. Fix: the ramp steps with the column and the deck reads the ramp step
   that returns the summing node to its auto-zero level: 0.255% over the same 30 samples.
+
+## col_amp: recovery after the transfer pulse
+
+- code_error_pct 2.96 % at ss_hot on the channel bench with the plan's line timing (aim 1.5 %,
+  limit 3). Cause: not the rail itself but the amplifier's lag on the column line's own tail after
+  TX (0.10 to 0.14 mV/us at COL at 85 C when the dark line crosses, 2.6 us after TX falls). With
+  220 fF on OUT the gain-64 loop, the column's impedance in it, settles with about 0.45 us; against
+  an amplifier without lag on the same COL waveform the dark line read 1.3 counts low and the
+  200 e- line 0.65 high (+1.2 %). Fix: OUT's load split by gain, 76 fF in ota for gain 64 and
+  145 fF more in cap_array, switched in at gain 1 only (PM at gain 1 unchanged, 69.5 to 72.5 deg):
+  the amplifier adds 0.25 % at ss_hot; code_error_pct 0.1 to 1.4 % at the four corners.
+- The price of that band: read noise 2.55 -> 2.86 e- at tt, 2.72 -> 3.06 e- at ss_hot (past the
+  3 e- stretch there), from the follower's and col_bias's white noise more than the OTA's. Other
+  gain-64 loads, same benches (runs outside signoff): 108 fF 2.78 e- at tt, 2.98 at ss_hot and
+  +0.4 % at ss_hot; 53 fF 2.95 e- and +0.1 %; none 3.20 e- and 0 %.
+- Open: at 85 C an amplifier without lag would still read 1.0 % high (ss_hot and ff_hot): COL
+  drifts 0.07 to 0.14 mV/us there (FD's leakage and TX's tail, also on the column without
+  amplifier), and the 200 e- line crosses 1.7 us after the dark line. With the codes' integer steps
+  (0.6 % a count) the printed figure at ss_hot and ff_hot sits a fraction of a count from 1.5 %.
+- Tried and dropped: a clamp to keep the amplifier off the rail during TX. A unit nfet on VBN from
+  INN to OUT passes 1 uA with OUT at 0 V and still 2.6 pA at OUT = 0.5 V at 85 C (ss and ff,
+  one-device .op): INN's whole junction leakage again, on the dark line only. At about 100 mV a
+  decade no clamp level holds the kick and stays off over 0.5 to 1.25 V. Nor is the rail the cause:
+  VAMP's first 0.4 us after TX (0.45 V/us) is the same with 220 fF and with none, set by COL's return.
+- Checked, no slow doublet in the folded cascode: a 2 mV step at gain 64 from a 40 kohm column,
+  with no load at gain 64, is within 4e-4 of its final value 1.3 us after and 4e-5 after 2.3 us (ss_hot).
+- The gain-1 load first hung from OUT with its other plate floating at gain 64: when TX railed OUT
+  the plate followed it to -0.4 V (ss_hot) and forward-biased its switch's junction into the
+  substrate (about 14 fC a line). Fix: a minimum nfet ties that plate to OUT at gain 64.
+- amp_recovery read 0.17 mV of recovery error at ff_hot that was ngspice's: at its default reltol
+  (1e-3) the kicked and the plain line drift apart by that much. Fix: reltol 1e-5 in the deck
+  (0.03 mV).
+- AZ1 step at ff_hot 6.1 -> 11.1 mV with the lighter OUT (budget 20 mV): SAZ's charge splits more
+  toward INN than the half-size dummy assumes. Open, inside the budget.
