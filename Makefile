@@ -14,7 +14,9 @@
 #   make line             the main job: the whole column converts three lines (dark, 200 e-, 20 e-)
 #                         at tt on transistors, the counter in d_cosim; prints the codes and figures
 #   make test             the project's own tests: Python (sizing script, read-noise integral) in a
-#                         venv of its own, the counter's benches, its planted fault, the cell netlist
+#                         venv of its own, the counter's benches (RTL and cells), its planted fault,
+#                         and the comparator-with-counter and amplifier-recovery cases at four corners
+#   make amp-recovery     tests/cases/amp_recovery.sp at tt, ss_cold, ss_hot and ff_hot
 #   make sizing           the follower sizing (model/sf_sizing.py), with its plot in docs/
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs after the tests)
 
@@ -29,6 +31,8 @@ export PDK_ROOT
 RTL := rtl/col_counter.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
+AMP_CORNERS := tt ss_cold ss_hot ff_hot
+.PHONY: amp-recovery
 .PHONY: all cosim counter-tb counter-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
 
 all: cosim counter-cells
@@ -86,7 +90,10 @@ line: cosim
 py-test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-test: py-test counter-tb counter-gl counter-fault
+test: py-test counter-tb counter-gl counter-fault comparator-corners amp-recovery
+
+amp-recovery:
+	@for c in $(AMP_CORNERS); do tests/cases/run_amp_recovery.sh $$c $(BUILD)/cases; done
 
 sizing: venv
 	$(VENV)/bin/python model/sf_sizing.py --plot docs/sf_sizing.png

@@ -59,7 +59,7 @@ sign-off alone.
 | model/sf_sizing.py | the 1/f-optimal follower sizing, from the kit's model cards |
 | tests/ | the project's own tests; tests/cases/ its typed-in inputs; tests/faults/ planted faults |
 | signoff/ | the sign-off configuration, the locked limits (an equal copy), the pending list |
-| docs/ | review table (docs/review.md), design notes (docs/design-notes.md) |
+| docs/ | review table (docs/review.md), design notes (docs/design-notes.md), the follower's noise curve (docs/sf_sizing.png, written by `make sizing` from model/sf_sizing.py) |
 | doc/design_review.rst | the cases of the second review of the plan, and what became of them |
 
 ## Blocks and ports
