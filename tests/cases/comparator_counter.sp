@@ -1,14 +1,16 @@
 * comparator_counter: the comparator and the column counter (d_cosim) on the line's ramps
 *
 * Two lines of 12 us with the project's line timing (benches/inc/line_timing.inc): line 1 dark
-* (VAMP flat), line 2 with a known VAMP step dvamp = 0.540 V at the transfer (5.6 to 5.9 us),
+* (VAMP flat), line 2 with a known VAMP step dvamp = 0.540 V between the ramps (5.6 to 5.9 us),
 * about 200 e- at gain 64, settled long before the signal ramp; X then starts the signal ramp
-* 0.46 V above its auto-zero level, the most the channel asks the comparator to recover from.
+* about 0.27 V above its auto-zero level, the most the channel asks the comparator to recover from.
 * The counter counts down on the reset ramp and up on the signal ramp; with equal Cs from VAMP
 * and RAMP the code above the dark line must be the VAMP step over 3 mV, 180 counts (one count
 * of quantisation, one of margin: the check allows 2), and the dark code 0 (allowed: 2).
 * Also printed: each conversion's delay, from X crossing the level it held when AZ2 opened to
-* CMP falling through DVDD/2 (the limit is 30 ns), the difference between the reset and signal
+* CMP falling through DVDD/2 (the limit is 30 ns), both taken after the ramp has stepped up at the
+* start of its count window (at 85 C X drifts a few mV below that level in the 4.5 us between AZ2
+* and the signal ramp, and a crossing before the step would be that drift, not a conversion), the difference between the reset and signal
 * delays in counts (limit 1), the dark code, and the comparator's AVDD current (budget 8 uA).
 * Schematic only, with the estimated wire loads in spice/comparator.sp.
 *
@@ -56,14 +58,14 @@ meas tran code_line2 find v(code) at=23.8u
 * ---- delays: X's held level just after AZ2 opens, X's crossing of it, CMP's fall
 meas tran x_az1 find v(xcmp.x) at=3.45u
 meas tran x_az2 find v(xcmp.x) at=15.45u
-meas tran tx_r1 when v(xcmp.x)=x_az1 fall=1 td=3.6u
-meas tran tc_r1 when v(cmp)=half fall=1 td=3.6u
-meas tran tx_s1 when v(xcmp.x)=x_az1 fall=1 td=7.1u
-meas tran tc_s1 when v(cmp)=half fall=1 td=7.1u
-meas tran tx_r2 when v(xcmp.x)=x_az2 fall=1 td=15.6u
-meas tran tc_r2 when v(cmp)=half fall=1 td=15.6u
-meas tran tx_s2 when v(xcmp.x)=x_az2 fall=1 td=19.1u
-meas tran tc_s2 when v(cmp)=half fall=1 td=19.1u
+meas tran tx_r1 when v(xcmp.x)=x_az1 fall=1 td=4.41u
+meas tran tc_r1 when v(cmp)=half fall=1 td=4.41u
+meas tran tx_s1 when v(xcmp.x)=x_az1 fall=1 td=7.91u
+meas tran tc_s1 when v(cmp)=half fall=1 td=7.91u
+meas tran tx_r2 when v(xcmp.x)=x_az2 fall=1 td=16.41u
+meas tran tc_r2 when v(cmp)=half fall=1 td=16.41u
+meas tran tx_s2 when v(xcmp.x)=x_az2 fall=1 td=19.91u
+meas tran tc_s2 when v(cmp)=half fall=1 td=19.91u
 * ---- the comparator's supply currents: AVDD over a whole line, DVDD over both lines
 meas tran i_avdd avg i(vi_avdd) from=12u to=24u
 meas tran i_dvdd avg i(vi_dvdd) from=0 to=24u

@@ -160,3 +160,8 @@
   (0.03 mV).
 - AZ1 step at ff_hot 6.1 -> 11.1 mV with the lighter OUT (budget 20 mV): SAZ's charge splits more
   toward INN than the half-size dummy assumes. Open, inside the budget.
+- tests/cases/comparator_counter.sp failed at ss_hot after the line timing went back to the plan's
+  (delay 416 ns on the dark line): with no 0.43 V ramp step before the signal ramp, X drifted a few
+  mV below its auto-zero level at 85 C, and the case took that drift's crossing for the conversion.
+  The counter was right (the ramp's 45 mV step lifts X back before the window opens). Fix: the
+  case measures each delay after its ramp's step; 20 ns at ss_hot, 0.1 count between conversions.
