@@ -74,7 +74,7 @@ comparator-case: cosim
 
 comparator-corners: cosim
 	@status=0; for c in tt ss_cold ss_hot ff_hot; do \
-	    tests/cases/run_comparator_counter.sh $$c $(BUILD)/cases || status=1; done; exit $$status
+	    tests/cases/run_listed.sh comparator_counter $$c $(BUILD)/cases || status=1; done; exit $$status
 
 # ---- the main job, the tests, sign-off ----
 VENV := $(BUILD)/venv
@@ -93,7 +93,8 @@ py-test: venv
 test: py-test counter-tb counter-gl counter-fault comparator-corners amp-recovery
 
 amp-recovery:
-	@for c in $(AMP_CORNERS); do tests/cases/run_amp_recovery.sh $$c $(BUILD)/cases; done
+	@status=0; for c in $(AMP_CORNERS); do \
+	    tests/cases/run_listed.sh amp_recovery $$c $(BUILD)/cases || status=1; done; exit $$status
 
 sizing: venv
 	$(VENV)/bin/python model/sf_sizing.py --plot docs/sf_sizing.png

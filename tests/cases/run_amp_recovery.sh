@@ -55,4 +55,4 @@ check "${fig[rec_200_mv]} > -0.3 && ${fig[rec_200_mv]} < 0.3" "200 e- line: ${fi
 check "${fig[rec_error_counts]} > -0.1 && ${fig[rec_error_counts]} < 0.1" "the recovery leaves ${fig[rec_error_counts]} counts in the code"
 check "${fig[t_recover_us]} <= 2.4" "recovery to 0.1 count takes ${fig[t_recover_us]} us after TX, the window opens at 2.4 us"
 echo "$corner $verdict"
-[ $verdict = PASS ]
+[ $verdict = PASS ] || exit 3   # a verdict: 3 is a miss, 1 a run that could not be judged

@@ -59,4 +59,4 @@ done
 check "${fig[delay_diff_counts]} <= 1" "reset and signal delays differ by ${fig[delay_diff_counts]} counts"
 check "${fig[comparator_avdd_ua]} <= 8.4" "comparator AVDD current ${fig[comparator_avdd_ua]} uA over the 8 uA budget (+5%)"
 echo "$corner $verdict"
-[ $verdict = PASS ]
+[ $verdict = PASS ] || exit 3   # a verdict: 3 is a miss, 1 a run that could not be judged

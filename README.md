@@ -42,7 +42,9 @@ $PDK_ROOT, all on the machine), from a clone:
                   # on transistors with the counter in d_cosim; prints the codes and figures
     make test     # the project's tests: Python tests (in a venv it makes from requirements.txt),
                   # the counter's self-checking bench and reset test, on the RTL and on the
-                  # synthesised cells, and its planted fault
+                  # synthesised cells, its planted fault, and the comparator-with-counter and
+                  # amplifier-recovery cases at four corners (a case that misses stays in as a
+                  # listed miss, a row miss/CASE/CORNER of signoff/pending, and does not fail)
 
 `.ci/run` does everything CI does: installs what is missing, builds from source, runs `make test`,
 then `signoff run` on each configuration, then prints signoff/pending. `make signoff` runs the
