@@ -35,7 +35,26 @@ AMP_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: amp-recovery
 .PHONY: all cosim counter-tb counter-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
 
-all: cosim counter-cells
+all: cosim counter-cells gds
+
+# ---- layout: one Magic Tcl script a block, placing the kit's device generators; GDS in build/gds
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT_CELLS := $(basename $(notdir $(filter-out layout/png.py,$(wildcard layout/*.tcl))))
+GDS := $(LAYOUT_CELLS:%=$(BUILD)/gds/%.gds)
+.PHONY: gds layout-png
+gds: $(GDS)
+
+$(BUILD)/gds/%.gds: layout/%.tcl
+	@mkdir -p $(BUILD)/layout/$* $(BUILD)/gds
+	@rm -f $@
+	@cd $(BUILD)/layout/$* && GDS_OUT=$@ magic -dnull -noconsole -rcfile $(MAGICRC) $(ROOT)/$< < /dev/null > magic.log 2>&1 \
+	    || { tail -20 magic.log; echo "magic failed on $<" >&2; exit 1; }
+	@test -s $@ || { tail -20 $(BUILD)/layout/$*/magic.log; echo "$< wrote no $@" >&2; exit 1; }
+
+# a small picture of each layout for the datasheet
+layout-png: $(GDS)
+	@for c in $(LAYOUT_CELLS); do klayout -zz -r layout/png.py -rd gds=$(BUILD)/gds/$$c.gds \
+	    -rd png=doc/$${c}_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp || exit 1; done
 
 # ---- d_cosim ----
 cosim: $(CNT)/col_counter.vvp $(CNT)/counter_cosim.inc

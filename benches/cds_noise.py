@@ -22,10 +22,19 @@ times the mean of S_out at its two ends (S_out is smooth in f, the weight is not
 Each device's share comes the same way from its own output density; the shares are summed by
 block, and their powers add up to the total.
 
-Usage: cds_noise.py RAW [RAW2] [--tcds S]
-Prints noise_e, gain_uv_per_e (G_e), noise_<block>_e for each block, and with a second file taken
-with the holding switches' resistance changed tenfold (design review R5), noise_hold2_e and
-noise_hold_change_pct.
+The chain's bandwidth from FD, chain_bw_khz, is where |G(f)| / |G(10 kHz)| first falls below
+1/sqrt(2) above 10 kHz.
+
+The follower's 1/f share against the sizing script (design review V3): the share of the device
+FOLLOWER's flicker component, siz_chain_e, and model/sf_sizing.py's prediction for the same
+pixel at the corner's process and temperature, siz_predicted_e, with alpha_CDS taken over this
+chain's own transfer |G(f) / G(10 kHz)|^2; siz_error_pct = |predicted / chain - 1| x 100.
+
+Usage: cds_noise.py RAW [RAW2] [--tcds S] [--siz]
+Prints noise_e, gain_uv_per_e (G_e), chain_bw_khz, noise_<block>_e for each block, with a second
+file taken with the holding switches' resistance changed tenfold (design review R5),
+noise_hold2_e and noise_hold_change_pct, and with --siz the three siz_ figures (process and
+temperature from SIGNOFF_PROCESS and SIGNOFF_TEMP).
 """
 
 import argparse
@@ -39,6 +48,7 @@ import numpy as np
 ELECTRON = 1.602176634e-19
 T_CDS = 3.5e-6
 F_REF = 1e4
+FOLLOWER = "xpix.xsfa"
 # Sub-components that ngspice lists beside each device's total output noise.
 _PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf|shot)$")
 # Instance paths of the deck (chain_ac.sp) and the block each belongs to; first match wins.
@@ -126,6 +136,42 @@ def gain_per_electron(f, onoise, inoise, f_ref=F_REF):
     return gain
 
 
+def transfer(f, onoise, inoise, f_ref=F_REF):
+    """|G(f) / G(f_ref)|: the chain's transfer from a charge at FD, normalised where it is settled."""
+    f = np.asarray(f, dtype=float)
+    g = np.asarray(onoise, dtype=float) / np.asarray(inoise, dtype=float) * f
+    return g / np.exp(np.interp(math.log(f_ref), np.log(f), np.log(g)))
+
+
+def bandwidth(f, h, f_ref=F_REF):
+    """The first frequency above f_ref where h falls below 1/sqrt(2), interpolated in log f."""
+    f = np.asarray(f, dtype=float)
+    above = np.nonzero((f > f_ref) & (np.asarray(h) < 1 / math.sqrt(2)))[0]
+    if len(above) == 0:
+        raise ValueError("the chain's transfer does not fall 3 dB within the spectrum")
+    k = above[0]
+    y0, y1 = math.log(h[k - 1]), math.log(h[k])
+    x0, x1 = math.log(f[k - 1]), math.log(f[k])
+    return math.exp(x0 + (math.log(1 / math.sqrt(2)) - y0) * (x1 - x0) / (y1 - y0))
+
+
+def alpha_of_chain(f, h, ef=1.0, tcds=T_CDS):
+    """alpha_CDS = integral 4 sin^2(pi f T) |h(f)|^2 f^-ef df, with the weight's exact integral
+    over each interval (as cds_volts does)."""
+    f = np.asarray(f, dtype=float)
+    p = np.asarray(h, dtype=float) ** 2 * f ** -ef
+    return float(np.sum(0.5 * (p[1:] + p[:-1]) * interval_weights(f, tcds)))
+
+
+def follower_flicker(vectors):
+    """The output density of the follower's flicker component."""
+    hits = [v for name, v in vectors.items()
+            if name.lower().startswith("onoise.m." + FOLLOWER + ".") and name.lower().endswith(".1overf")]
+    if len(hits) != 1:
+        raise RawError(f"the noise plot has {len(hits)} flicker components of the follower {FOLLOWER}, not one")
+    return hits[0]
+
+
 def block_of(name):
     """The block of a device's output-noise vector: onoise.m.xpix.xsfa.msky130_... -> pixel_pair."""
     path = re.sub(r"^[a-z]\.", "", re.sub(r"^onoise[._]", "", name.lower()))
@@ -163,17 +209,37 @@ def main(argv=None):
     parser.add_argument("raw")
     parser.add_argument("second", nargs="?")
     parser.add_argument("--tcds", type=float, default=T_CDS)
+    parser.add_argument("--siz", action="store_true", help="the follower's 1/f share against model/sf_sizing.py")
     args = parser.parse_args(argv)
     try:
-        total, gain, shares = analyse(read_raw(args.raw), args.tcds)
+        vectors = read_raw(args.raw)
+        total, gain, shares = analyse(vectors, args.tcds)
+        f = vectors["frequency"]
+        h = transfer(f, vectors["onoise_spectrum"], vectors["inoise_spectrum"])
         print(f"noise_e = {total:.6g}")
         print(f"gain_uv_per_e = {gain * 1e6:.6g}")
+        print(f"chain_bw_khz = {bandwidth(f, h) / 1e3:.6g}")
         for block in sorted(shares):
             print(f"noise_{block}_e = {shares[block]:.6g}")
         if args.second:
             other, _, _ = analyse(read_raw(args.second), args.tcds)
             print(f"noise_hold2_e = {other:.6g}")
             print(f"noise_hold_change_pct = {abs(other - total) / total * 100:.6g}")
+        if args.siz:
+            chain = cds_volts(f, follower_flicker(vectors), args.tcds) / gain
+            section, temp = os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP")
+            if not section or not temp:
+                raise ValueError("--siz needs SIGNOFF_PROCESS and SIGNOFF_TEMP")
+            sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+            import sf_sizing
+            try:
+                got = sf_sizing.predict(os.environ.get("PDK_ROOT", "/opt/pdk"), section, float(temp),
+                                        alpha=lambda ef: alpha_of_chain(f, h, ef, args.tcds))
+            except sf_sizing.KitError as error:
+                raise ValueError(str(error)) from None
+            print(f"siz_chain_e = {chain:.6g}")
+            print(f"siz_predicted_e = {got['q_e']:.6g}")
+            print(f"siz_error_pct = {abs(got['q_e'] / chain - 1) * 100:.6g}")
     except (RawError, ValueError) as error:
         print(f"Error: cds_noise: {error}")
         return 1

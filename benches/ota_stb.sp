@@ -15,12 +15,13 @@
 *
 * Figures: pm_deg (row pm_gain1, min 60), ugf_gain1_mhz, a0_db (the OTA's own gain, loaded, at
 * 10 Hz), gm_in_us (input device X2, schematic probe), tail_vsd_v (tail source's V_SD, design
-* review R2), vamp_top_v and vamp_bottom_v (R8: OUT's range over which the amplifier's incremental
-* gain at gain 64, G/(1 + 70/A), stays within 1% of its value at OUT = 0.55 V; A is the OTA's
-* incremental DC gain from a DC sweep of a second, open-loop copy of the OTA),
+* review R2),
 * hold_gohm, tian_check_pm_deg (the formula on a known loop, below), and from a second copy of the
 * amplifier at gain 64: pm_gain64_deg (above 90 deg: the column's RC behind the 64 Cu gives the
-* feedback factor a zero), ugf_gain64_mhz and noise_gain_g64 (R6, at most 70).
+* feedback factor a zero), ugf_gain64_mhz and noise_gain_g64 (R6, at most 70); from two more copies
+* with AZ1 closed (design review V1), pm_az_g64_deg, pm_az_g1_deg and the lower of the two, pm_az_deg.
+* The output range (R8) is the bench ota_range: its DC sweeps take minutes a corner beside these
+* copies' comparators.
 .param vdd=1.8 dvdd=1.8
 .include inc/supplies.inc
 .include inc/bias.inc
@@ -69,9 +70,31 @@ Ccol64 vin64 agnd 2p
 Vg64h_src g64h_src 0 dc {vdd}
 Rg64h_drv g64h_src g64h 2k
 
-* --- Output range (R8): a second OTA, open loop, INN swept through its balance (a DC sweep: no load).
-Vinsw insw 0 dc 0.55
-XOSW vref insw osw vbp vbpc vbn vbnc avdd agnd ota
+* --- The auto-zero loop (design review V1): AZ1 closed, the OTA in unity feedback through cap_array's
+* AZ1 switch, broken the same way; at gain 64 (the line's case) and at gain 1. AZ2 is high as well, as
+* it is while AZ1 is.
+XOTAZ vref innz oaz vbp vbpc vbn vbnc avdd agnd ota
+Vprbz vampz oaz dc 0 ac 1
+Iprbz 0 oaz dc 0 ac 0
+XCAPZ vinz innz vampz vref az1on g64h avdd agnd cap_array
+XCMPZ vampz ramp az2 cmpz vbp vbn avdd agnd dvdd dgnd comparator
+Rcolz col_src vinz 100k
+Ccolz vinz agnd 2p
+XOTAZ1 vref innz1 oaz1 vbp vbpc vbn vbnc avdd agnd ota
+Vprbz1 vampz1 oaz1 dc 0 ac 1
+Iprbz1 0 oaz1 dc 0 ac 0
+XCAPZ1 vinz1 innz1 vampz1 vref az1on g64 avdd agnd cap_array
+XCMPZ1 vampz1 ramp az2 cmpz1 vbp vbn avdd agnd dvdd dgnd comparator
+Rcolz1 col_src vinz1 100k
+Ccolz1 vinz1 agnd 2p
+Vaz1on_src az1on_src 0 dc {vdd}
+Raz1on_drv az1on_src az1on 2k
+
+* The gain-64 copy's AZ1 sits at the hold level, near a logic threshold: its derived controls are set
+* as they stand with AZ1 open (AZ1B high, CG1 off: LB low, LN high).
+Vaz1b64 xcap64.az1b 0 dc {vdd}
+Vlb64 xcap64.lb 0 dc 0
+Vln64 xcap64.ln 0 dc {vdd}
 
 * --- Known loop for the formula (bench-side, ideal): T = gm^2 Rc/(1 + s Rc Cc) x Rab/(1 + s Rab Cab),
 * Rab = 12k || 60k = 10 kohm, Cab = 0.1 pF, gm = 1 mS, Rc = 100 kohm, Cc = 10 pF, and unequal
@@ -138,6 +161,10 @@ alter @vprb64[acmag] = 0
 alter @iprb64[acmag] = 1
 alter @vrprb[acmag] = 0
 alter @irprb[acmag] = 1
+alter @vprbz[acmag] = 0
+alter @iprbz[acmag] = 1
+alter @vprbz1[acmag] = 0
+alter @iprbz1[acmag] = 1
 ac dec 40 10 10g
 let tv = -{$pv}.oa/{$pv}.vamp
 let ti = -(1 + i(vprb))/i(vprb)
@@ -156,6 +183,16 @@ let t64 = (t64v*t64i - 1)/(t64v + t64i + 2)
 let t64mag = abs(t64)
 let t64ph = 180 + cph(t64)*180/pi
 let ngv = abs({$pv}.vamp64/{$pv}.inn64)
+let tzv = -{$pv}.oaz/{$pv}.vampz
+let tzi = -(1 + i(vprbz))/i(vprbz)
+let tz = (tzv*tzi - 1)/(tzv + tzi + 2)
+let tzmag = abs(tz)
+let tzph = 180 + cph(tz)*180/pi
+let tz1v = -{$pv}.oaz1/{$pv}.vampz1
+let tz1i = -(1 + i(vprbz1))/i(vprbz1)
+let tz1 = (tz1v*tz1i - 1)/(tz1v + tz1i + 2)
+let tz1mag = abs(tz1)
+let tz1ph = 180 + cph(tz1)*180/pi
 let ugf = 0
 let pm = 0
 let a0lin = 0
@@ -171,10 +208,28 @@ meas ac ugf64 when t64mag=1 fall=1
 meas ac pm64 find t64ph when t64mag=1 fall=1
 meas ac ng64 find ngv at=10k
 meas ac rugf when rmag=1 fall=1
+let ugfz = 0
+let pmz = 0
+let ugfz1 = 0
+let pmz1 = 0
+meas ac ugfz when tzmag=1 fall=1
+meas ac pmz find tzph when tzmag=1 fall=1
+meas ac ugfz1 when tz1mag=1 fall=1
+meas ac pmz1 find tz1ph when tz1mag=1 fall=1
 meas ac rpm find rph when rmag=1 fall=1
-if (ugf < 1) | (rugf < 1) | (a0lin < 1) | (ugf64 < 1) | (ng64 < 1)
-  echo "ERROR: a measure failed (ugf $&ugf, reference ugf $&rugf, a0 $&a0lin, gain-64 ugf $&ugf64, ng $&ng64)"
+if (ugf < 1) | (rugf < 1) | (a0lin < 1) | (ugf64 < 1) | (ng64 < 1) | (ugfz < 1) | (ugfz1 < 1)
+  echo "ERROR: a measure failed (ugf $&ugf, reference ugf $&rugf, a0 $&a0lin, gain-64 ugf $&ugf64, ng $&ng64, az ugf $&ugfz $&ugfz1)"
   quit 1
+end
+let ugfz_mhz = ugfz/1e6
+let ugfz1_mhz = ugfz1/1e6
+echo "ugf_az_g64_mhz = $&ugfz_mhz"
+echo "pm_az_g64_deg = $&pmz"
+echo "ugf_az_g1_mhz = $&ugfz1_mhz"
+echo "pm_az_g1_deg = $&pmz1"
+let pm_az = pmz
+if pmz1 < pmz
+  let pm_az = pmz1
 end
 let ugf_mhz = ugf/1e6
 let a0 = 20*log10(a0lin)
@@ -187,42 +242,10 @@ echo "pm_gain64_deg = $&pm64"
 echo "noise_gain_g64 = $&ng64"
 if (abs(rpm - 51.90) < 0.5) & (abs(rugf/125.12e6 - 1) < 0.01)
   echo "pm_deg = $&pm"
+  echo "pm_az_deg = $&pm_az"
 else
   echo "ERROR: Tian formula check failed: $&rpm deg at $&rugf Hz, expected 51.90 deg at 125.12 MHz"
 end
 
-* Output range of the open-loop copy: a coarse sweep finds where OUT crosses 0.9 V, a fine one
-* (5 uV steps) covers 0.6 mV either side of it. (At ff_hot each point of these sweeps falls back to
-* gmin stepping inside the comparator, about 0.25 s a point: hence the few points.)
-dc vinsw 0.52 0.58 1m
-let vbal = 0
-meas dc vbal when v(osw)=0.9
-if vbal = 0
-  echo "ERROR: the open-loop copy never crosses 0.9 V"
-  quit 1
-end
-let vsw1 = vbal - 0.6m
-let vsw2 = vbal + 0.6m
-dc vinsw $&vsw1 $&vsw2 5u
-let gn = -deriv(v(osw))
-let aref = 0
-meas dc aref find gn when v(osw)=0.55
-if aref < 1
-  echo "ERROR: the open-loop copy's gain at 0.55 V not found"
-  quit 1
-end
-* the incremental gain at gain 64 (noise gain about 70) falls 1% below its value at 0.55 V
-* where 1/A = 1/aref + 0.01/70
-let thr = 1/(1/aref + 0.01/70)
-let vtop = 0
-let vbot = 0
-meas dc vtop find v(osw) when gn=thr cross=1
-meas dc vbot find v(osw) when gn=thr cross=last
-if (vtop = 0) | (vbot = 0)
-  echo "ERROR: output range not found"
-  quit 1
-end
-echo "vamp_top_v = $&vtop"
-echo "vamp_bottom_v = $&vbot"
 .endc
 .end

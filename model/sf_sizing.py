@@ -7,24 +7,23 @@ equation 1):
 
     Q^2 = alpha_CDS * K * C_T^2 / (Cox W L),     C_T = Cp + 2 Ce W + 2/3 Cox W L
 
-with S_vg(f) = K / (Cox W L f^ef) the follower's gate-referred flicker noise.  For a
-constant K the optimum gate length satisfies 2/3 Cox W L = Cp + 2 Ce W.
+with S_vg(f) = K / (Cox W L f^ef) the follower's gate-referred flicker noise.  C_T is the
+whole sense-node capacitance.  The follower sits in an n-well on the column line, so its
+gate-source and gate-well charge is bootstrapped for the signal (CG = A q / C_eff, with only
+(1 - A) of it in C_eff), but not for its own noise, which moves the source with the gate:
+referred to FD its charge noise sees all of C_T.
 
-Aldlume's follower sits in an n-well tied to the column line, so the source-side overlap
-and the channel capacitance are bootstrapped by the follower gain A: only (1 - A) of
-them loads FD.  The script writes that as
-    C_T = Cp + Ce W + beta (Ce W + 2/3 Cox W L),   beta = 1 - A,
-which is the paper's equation for beta = 1 (printed as such), and gives
-    L_opt = (Cp + (1 + beta) Ce W) / (beta 2/3 Cox W).
+CG is held at its target by the FD capacitor, so C_eff = A q / CG is fixed and
+    Cp = C_eff - Ce W - (1 - A) (Ce W + 2/3 Cox W L),   C_T = C_eff + A (Ce W + 2/3 Cox W L).
 
-Every kit value is read at run time from the kit's model cards under
-$PDK_ROOT/sky130A/libs.tech/combined (Cox, Ce, the unified flicker model's noia, noib,
-noic, ef, em, lintnoi; the nfet_01v8 junctions and overlaps that make Cp).  K follows
-from the unified flicker model (BSIM4 manual, "Flicker noise models", fnoimod = 1) in
-saturation, with the operating point (Vgsteff, Vdseff, gm, gds, V_SG) from one-device
-ngspice .op runs made by this script at tt (27 C) and ss (-20 C, 1.62 V).
+K(W, L) and ef come from one-device ngspice .noise runs of the kit's pfet_01v8 at the
+follower's current (the kit's unified flicker model makes K grow with L); Cox and Ce from the
+model card; Cp's parts (TX and RST junctions and overlaps) from the nfet_01v8 cards.
 
-Usage:  python3 model/sf_sizing.py [--plot docs/sf_sizing.png]
+Usage:
+    python3 model/sf_sizing.py [--plot doc/sf_sizing.png]      the sweep and the chosen size
+    python3 model/sf_sizing.py --predict [--corner tt --temp 27]
+        the follower's 1/f charge noise, in e- rms, for the pixel as spice/pixel_pair.sp has it
 """
 
 from __future__ import annotations
@@ -44,31 +43,31 @@ import numpy as np
 Q_E = 1.602176634e-19      # C
 K_B = 1.380649e-23         # J/K
 EPS0 = 8.8541878128e-12    # F/m
-EPS_SI = 11.7 * EPS0
-NI_300 = 1.45e16           # m^-3, intrinsic density of silicon at 300 K
 
-# ---- The pixel as drawn in spice/pixel_pair.sp (um, um^2) ----
-TX_W, TX_L = 0.42, 0.50            # transfer gate nfet_01v8
-RST_W, RST_L = 0.42, 0.15          # reset nfet_01v8
-FD_AD = 0.0756                     # FD diffusion, shared by TX and RST: half of 0.42 x 0.36 um each
-FD_PD = 0.78                       # and half its perimeter (both gate edges counted, permod = 1)
-C_WIRE_FD = 0.40e-15               # FD wiring estimate: ~3 um of metal1 and poly, F
-C_FD_EXTRA = 0.0                   # no added FD capacitor in the first cut
+HERE = os.path.dirname(os.path.abspath(__file__))
+PIXEL = os.path.join(HERE, "..", "spice", "pixel_pair.sp")
+
+# ---- pixel and chain (spice/pixel_pair.sp; architecture) ----
+TX_W, TX_L = 0.42, 0.50            # transfer gate nfet_01v8, um
+RST_W, RST_L = 0.42, 0.15          # reset nfet_01v8, um
+FD_AD = 0.0756                     # FD diffusion per device, um^2 (half of 0.42 x 0.36)
+FD_PD = 0.78                       # and its perimeter, um
+C_WIRE_FD = 0.40e-15               # FD wiring estimate, F
 VRST = 0.12                        # FD reset level, V
-V_RS = 0.03                        # drop across the row-select pfet, V (pixel_cg prints it)
-I_SF = 2.0e-6                      # follower current: two contract units from col_bias, A
+V_RS = 0.03                        # row-select drop, V
+I_SF = 2.0e-6                      # follower current, A
 V_COLBIAS_MIN = 0.20               # col_bias headroom at ss_cold (R1), V
 AVDD_MIN = 1.62                    # V
-T_CDS = 3.5e-6                     # CDS interval (architecture, Timing), s
-F_CHAIN = 500e3                    # chain noise bandwidth: gain-64 closed loop, Hz
+T_CDS = 3.5e-6                     # CDS interval, s
+F_CHAIN = 450e3                    # chain bandwidth from FD at tt (read_noise, chain_bw_khz), Hz
 F_LOW = 1.0                        # lowest frequency of the read-noise integral, Hz
 CG_MIN, CG_MAX, CG_TARGET = 35e-6, 45e-6, 41e-6   # V/e-
-GM_MIN = 10e-6                     # tau_COL = C_COL / gm_SF <= 0.3 us with C_COL = 3 pF
-A_MIN = 0.99                       # follower gain: keeps CG's spread from gds small
-Q_GOAL = 0.75                      # e- rms: half the follower's 1/f share of 1.5 e-
-W_MIN = 0.42                       # kit minimum width of pfet_01v8 (model bins), um
-W_GRID = (0.42, 0.84, 1.26, 2.0)
-L_GRID = (0.15, 0.25, 0.35, 0.5, 0.7, 1.0, 1.4, 2.0, 2.8, 4.0)
+GM_MIN = 10e-6                     # tau_COL <= 0.3 us with C_COL = 3 pF, S
+A_MIN = 0.85                       # follower gain (architecture, budgets)
+FLAT = 0.05                        # within this of the least noise, the smallest gate wins
+W_GRID = (0.42, 0.64, 0.84, 1.0, 1.26, 1.5, 2.0, 2.5, 3.0, 4.0)
+L_GRID = (0.15, 0.18, 0.25, 0.35, 0.42, 0.5, 0.6, 0.7, 1.0, 1.4, 2.0)
+F_SLOPE = 100.0                    # second .noise frequency for ef, Hz
 
 
 class KitError(RuntimeError):
@@ -293,80 +292,101 @@ def alpha_cds(t_cds: float, ef: float = 1.0, f_chain: float = F_CHAIN,
     n = int(points_per_decade * math.log10(f_high / f_low)) + 1
     f = np.logspace(math.log10(f_low), math.log10(f_high), n)
     g = 4.0 * np.sin(np.pi * f * t_cds) ** 2 / (1.0 + (f / f_chain) ** 2) * f ** (1.0 - ef)
-    lnf = np.log(f)
-    return float(np.sum(0.5 * (g[1:] + g[:-1]) * np.diff(lnf)))   # int g d(ln f)
+    return float(np.sum(0.5 * (g[1:] + g[:-1]) * np.diff(np.log(f))))   # int g d(ln f)
 
 
-def c_total(cp: float, ce: float, cox: float, w: float, l: float, beta: float = 1.0) -> float:
-    """C_T = Cp + Ce W + beta (Ce W + 2/3 Cox W L); beta = 1 is the paper's equation 1."""
-    return cp + ce * w + beta * (ce * w + 2.0 / 3.0 * cox * w * l)
+def c_total(cp: float, ce: float, cox: float, w: float, l: float) -> float:
+    """C_T = Cp + 2 Ce W + 2/3 Cox W L, the whole sense-node capacitance (equation 1)."""
+    return cp + 2.0 * ce * w + 2.0 / 3.0 * cox * w * l
 
 
-def l_opt_closed_form(cp: float, ce: float, cox: float, w: float, beta: float = 1.0) -> float:
-    """dQ/dL = 0 at constant K: beta 2/3 Cox W L = Cp + (1 + beta) Ce W."""
-    if cox <= 0 or w <= 0 or beta <= 0:
-        raise ValueError("l_opt: Cox, W and beta must be positive")
-    return (cp + (1.0 + beta) * ce * w) / (beta * 2.0 / 3.0 * cox * w)
+def l_opt_closed_form(cp: float, ce: float, cox: float, w: float) -> float:
+    """dQ/dL = 0 at constant K and Cp: 2/3 Cox W L = Cp + 2 Ce W."""
+    if cox <= 0 or w <= 0:
+        raise ValueError("l_opt: Cox and W must be positive")
+    return (cp + 2.0 * ce * w) / (2.0 / 3.0 * cox * w)
 
 
 def charge_noise_e(alpha: float, k: float, cp: float, ce: float, cox: float,
-                   w: float, l: float, beta: float = 1.0) -> float:
+                   w: float, l: float) -> float:
     """Q = sqrt(alpha K C_T^2 / (Cox W L)) in electrons rms (SI inputs)."""
-    ct = c_total(cp, ce, cox, w, l, beta)
+    ct = c_total(cp, ce, cox, w, l)
     return math.sqrt(alpha * k * ct * ct / (cox * w * l)) / Q_E
 
 
-def flicker_k(kit: Kit, w_um: float, l_um: float, op: dict[str, float], temp_k: float,
-              vsat: float) -> float:
-    """K of S_vg = K / (Cox W L f^ef) from the unified flicker model in saturation.
+def cp_at_cg(cg: float, a: float, ce: float, cox: float, w: float, l: float) -> float:
+    """Cp that puts CG = A q / C_eff at cg: C_eff = Cp + Ce W + (1 - A)(Ce W + 2/3 Cox W L)."""
+    return a * Q_E / cg - ce * w - (1.0 - a) * (ce * w + 2.0 / 3.0 * cox * w * l)
 
-    Ssi = q^2 kT Ids (mu/Abulk) T3 / (1e10 Cox Lnoi^2)
-          + kT Ids^2 dLclm T8 / (1e10 Weff Lnoi^2 (Nl + N*)^2),
-    Swi = noia kT Ids^2 / (1e10 Weff Leff N*^2),   S_id = Ssi Swi / (Ssi + Swi),
-    T3 = noia ln((N0 + N*)/(Nl + N*)) + noib (N0 - Nl) + noic (N0^2 - Nl^2)/2,
-    T8 = noia + noib Nl + noic Nl^2, N0 = Cox Vgsteff / q, Nl = 0 (pinched-off drain end),
-    N* = kT (Cox + Cdep + Cit) / q^2, Lnoi = Leff - 2 lintnoi,
-    dLclm = litl ln(((Vds - Vdseff)/litl + em) / Esat), Esat = 2 vsat / mu,
-    mu/Abulk from the square law in saturation: gm^2 Leff / (2 Ids Cox Weff), Abulk ~ 1.
-    S_vg = S_id / gm^2 at 1 Hz; K = S_vg Cox W L (drawn W, L).
-    """
-    q, kt = Q_E, K_B * temp_k
-    leff = l_um * 1e-6 - 2.0 * kit.lint
-    weff = w_um * 1e-6 - 2.0 * kit.wint
-    lnoi = leff - 2.0 * kit.lintnoi
-    ids, gm = op["ids"], op["gm"]
-    vgst, vdseff, vds = op["vgsteff"], op["vdseff"], op["vds"]
-    if min(ids, gm, vgst, leff, weff, lnoi) <= 0:
-        raise ValueError(f"flicker_k: operating point not in saturation or sizes bad: {op}")
-    vt = kt / q
-    phis = 2.0 * vt * math.log(kit.ndep / NI_300)
-    xdep = math.sqrt(2.0 * EPS_SI * phis / (q * kit.ndep))
-    nstar = kt / (q * q) * (kit.cox + EPS_SI / xdep + kit.cit)
-    n0, nl = kit.cox * vgst / q, 0.0
-    t3 = (kit.noia * math.log((n0 + nstar) / (nl + nstar)) + kit.noib * (n0 - nl)
-          + kit.noic * 0.5 * (n0 * n0 - nl * nl))
-    t8 = kit.noia + kit.noib * nl + kit.noic * nl * nl
-    mu_ab = gm * gm * leff / (2.0 * ids * kit.cox * weff)
-    litl = math.sqrt(3.0 * 3.9 / kit.epsrox * kit.xj * kit.toxe)
-    esat = 2.0 * vsat / mu_ab
-    dlclm = max(litl * math.log(max(((vds - vdseff) / litl + kit.em) / esat, 1e-30)), 0.0)
-    ssi = (q * q * kt * ids * mu_ab * t3 / (1e10 * kit.cox * lnoi ** 2)
-           + kt * ids * ids * dlclm * t8 / (1e10 * weff * lnoi ** 2 * (nl + nstar) ** 2))
-    swi = kit.noia * kt * ids * ids / (1e10 * weff * leff * nstar ** 2)
-    s_id = ssi * swi / (ssi + swi)
-    s_vg = s_id / (gm * gm)
-    return s_vg * kit.cox * (w_um * 1e-6) * (l_um * 1e-6)
+
+def k_from_noise(s_vg_1hz: float, cox: float, w: float, l: float) -> float:
+    """K of S_vg = K / (Cox W L f^ef), from the gate-referred density at 1 Hz (SI)."""
+    if not (s_vg_1hz > 0 and math.isfinite(s_vg_1hz)):
+        raise ValueError(f"gate-referred noise at 1 Hz is not positive: {s_vg_1hz!r}")
+    return s_vg_1hz * cox * w * l
+
+
+def slope_ef(s_1hz: float, s_f: float, f: float = F_SLOPE) -> float:
+    """ef of S ~ 1/f^ef from the density at 1 Hz and at f."""
+    if not (s_1hz > 0 and s_f > 0 and f > 1):
+        raise ValueError("slope_ef: densities must be positive and f above 1 Hz")
+    return math.log(s_1hz / s_f) / math.log(f)
+
+
+def junction_cap(card: Card, w_um: float, ad_um2: float, pd_um: float, v_rev: float) -> float:
+    """Drain junction of a BSIM4 nfet (permod = 1: PD includes the gate edge), F."""
+    ad, pd, w = ad_um2 * 1e-12, pd_um * 1e-6, w_um * 1e-6
+
+    def f(pb: float, mj: float) -> float:
+        return (1.0 + v_rev / pb) ** (-mj)
+
+    c_area = card.get("cjs") * ad * f(card.get("pbs"), card.get("mjs"))
+    c_side = card.get("cjsws") * max(pd - w, 0.0) * f(card.get("pbsws"), card.get("mjsws"))
+    c_gate = card.get("cjswgs") * w * f(card.get("pbswgs"), card.get("mjswgs"))
+    return c_area + c_side + c_gate
+
+
+def overlap_cap(card: Card, w_um: float) -> float:
+    """Gate-drain overlap and fringe of an nfet whose gate is held by its driver, F."""
+    return (card.get("cgdo") + card.opt("cgdl") + card.get("cf")) * w_um * 1e-6
+
+
+def cp_fixed(nfet_tx: Card, nfet_rst: Card) -> dict[str, float]:
+    """The part of Cp that is not the FD capacitor: TX and RST drains and the wiring."""
+    parts = {}
+    for tag, card, w in (("tx", nfet_tx, TX_W), ("rst", nfet_rst, RST_W)):
+        parts[f"{tag}_junction"] = junction_cap(card, w, FD_AD, FD_PD, VRST)
+        parts[f"{tag}_overlap"] = overlap_cap(card, w)
+    parts["wiring"] = C_WIRE_FD
+    return parts
+
+
+# ------------------------------------------------------------------ the pixel netlist
+def pixel_sizes(path: str = PIXEL) -> dict[str, tuple[float, float]]:
+    """W and L (um) of the follower XSFA and the FD capacitor XCFA in spice/pixel_pair.sp."""
+    text = _read(path)
+    out = {}
+    for name in ("XSFA", "XCFA"):
+        m = re.search(rf"^{name}\s.*?\bw=([0-9.eE+-]+)\s+l=([0-9.eE+-]+)", text, re.M | re.I)
+        if not m:
+            raise KitError(f"{path}: no {name} with w= and l=")
+        out[name] = (_spice_number(m.group(1)), _spice_number(m.group(2)))
+    return out
 
 
 # ------------------------------------------------------------------ one-device ngspice runs
-def run_follower_ops(lib: str, section: str, temp_c: float, sizes: list[tuple[float, float]],
-                     v_fd: float = VRST, i_sf: float = I_SF) -> dict[tuple[float, float], dict]:
-    """One pfet_01v8 follower (gate at v_fd, drain at 0, body at source) carrying i_sf."""
+def run_follower(lib: str, section: str, temp_c: float, sizes: list[tuple[float, float]],
+                 cap: tuple[float, float] = (1.0, 1.0), v_fd: float = VRST,
+                 i_sf: float = I_SF) -> dict[tuple[float, float], dict]:
+    """One pfet_01v8 follower (gate at v_fd, drain at 0, body at source) carrying i_sf, per size:
+    V_SG, gm, gds, its gate-referred noise density at 1 Hz, F_SLOPE and 1 MHz, and the gate
+    capacitance of an nfet_01v8 FD capacitor of size cap (gate at v_fd, the rest at 0)."""
     if not shutil.which("ngspice"):
-        raise KitError("ngspice not on PATH: the follower's operating point cannot be simulated")
+        raise KitError("ngspice not on PATH: the follower cannot be simulated")
     dev = "@m.xm.msky130_fd_pr__pfet_01v8"
+    cw, cl = cap
     lines = [
-        "* follower operating point for sf_sizing",
+        "* follower for sf_sizing",
         f".lib {lib} {section}",
         f".temp {temp_c}",
         ".param ww=0.42 ll=0.5",
@@ -374,8 +394,8 @@ def run_follower_ops(lib: str, section: str, temp_c: float, sizes: list[tuple[fl
         "xm 0 g s s sky130_fd_pr__pfet_01v8 w={ww} l={ll} ad={ww*0.29} as={ww*0.29} "
         "pd={2*ww+0.58} ps={2*ww+0.58}",
         f"vg g 0 dc {v_fd} ac 1",
-        "* FD capacitor unit: nfet_01v8 in depletion, gate on FD, S/D/B at AGND",
-        "xc 0 g 0 0 sky130_fd_pr__nfet_01v8 w=1 l=1 ad=0.29 as=0.29 pd=2.58 ps=2.58",
+        f"xc 0 g 0 0 sky130_fd_pr__nfet_01v8 w={cw} l={cl} ad={cw*0.29} as={cw*0.29} "
+        f"pd={2*cw+0.58} ps={2*cw+0.58}",
         ".control",
         "set num_threads=1",
     ]
@@ -384,210 +404,188 @@ def run_follower_ops(lib: str, section: str, temp_c: float, sizes: list[tuple[fl
             f"alterparam ww={w}", f"alterparam ll={l}", "reset", "op",
             "let vsg = v(s) - v(g)",
             f"let gm = {dev}[gm]", f"let gds = {dev}[gds]",
-            f"let vgst = {dev}[vgsteff]", f"let vdse = {dev}[vdseff]",
-            f"let vds = abs({dev}[vds])",
             "let cfd = @m.xc.msky130_fd_pr__nfet_01v8[cgg]",
-            f"echo OPROW {i} $&vsg $&gm $&gds $&vgst $&vdse $&vds $&cfd",
-            "noise v(s) vg lin 1 1 1",
+            f"echo OPROW {i} $&vsg $&gm $&gds $&cfd",
+            "noise v(s) vg dec 1 1 1e6", "setplot previous",
             "let sv = inoise_spectrum",
-            f"echo NOISEROW {i} $&sv",
+            "let s1 = sv[0]^2",
+            f"let s2 = sv[{int(round(math.log10(F_SLOPE)))}]^2",
+            "let s3 = sv[6]^2",
+            f"echo NOISEROW {i} $&s1 $&s2 $&s3",
             "destroy all",
         ]
     lines += [".endc", ".end", ""]
     with tempfile.TemporaryDirectory(prefix="sf_sizing_") as tmp:
-        deck = os.path.join(tmp, "op.sp")
+        deck = os.path.join(tmp, "follower.sp")
         with open(deck, "w", encoding="utf-8") as fh:
             fh.write("\n".join(lines))
-        res = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
-                             cwd=tmp, timeout=600, check=False)
+        try:
+            res = subprocess.run(["ngspice", "-b", deck], capture_output=True, text=True,
+                                 cwd=tmp, timeout=900, check=False)
+        except subprocess.TimeoutExpired:
+            raise KitError(f"follower run timed out ({section}, {temp_c} C)") from None
     out = res.stdout + res.stderr
     rows: dict[tuple[float, float], dict] = {}
-    for m in re.finditer(r"^OPROW (\d+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+) (\S+)", out, re.M):
-        i = int(m.group(1))
+    for m in re.finditer(r"^OPROW (\d+) (\S+) (\S+) (\S+) (\S+)\s*$", out, re.M):
         vals = [float(x) for x in m.groups()[1:]]
-        rows[sizes[i]] = dict(vsg=vals[0], gm=vals[1], gds=vals[2], vgsteff=vals[3],
-                              vdseff=vals[4], vds=vals[5], c_unit=vals[6], ids=i_sf)
-    for m in re.finditer(r"^NOISEROW (\d+) (\S+)", out, re.M):
-        rows[sizes[int(m.group(1))]]["s_vg_1hz_sim"] = float(m.group(2)) ** 2
-    if res.returncode != 0 or len(rows) != len(sizes) or any(
-            "s_vg_1hz_sim" not in r for r in rows.values()):
-        raise KitError(f"follower .op run failed ({section}, {temp_c} C):\n{out[-2000:]}")
+        rows[sizes[int(m.group(1))]] = dict(vsg=vals[0], gm=vals[1], gds=vals[2], c_cap=vals[3])
+    for m in re.finditer(r"^NOISEROW (\d+) (\S+) (\S+) (\S+)\s*$", out, re.M):
+        row = rows.get(sizes[int(m.group(1))])
+        if row is not None:
+            row.update(s1=float(m.group(2)), sf=float(m.group(3)), s_white=float(m.group(4)))
+    if res.returncode != 0 or len(rows) != len(sizes) or any("s1" not in r for r in rows.values()):
+        raise KitError(f"follower run failed ({section}, {temp_c} C):\n{out[-2000:]}")
     return rows
 
 
-# ------------------------------------------------------------------ sizing
+def kit_paths(pdk_root: str) -> tuple[str, str]:
+    comb = os.path.join(pdk_root, "sky130A", "libs.tech", "combined")
+    return os.path.join(comb, "sky130.lib.spice"), os.path.join(comb, "continuous", "models_fet.spice")
+
+
+def kit_caps(lib: str, models: str, section: str = "tt") -> tuple["Kit", dict[str, float]]:
+    """The follower's Cox and Ce, and Cp's fixed parts, from the cards of one corner."""
+    params = ParamSet.from_lib(lib, section)
+    kit = pfet_kit(read_card(models, "sky130_fd_pr__pfet_01v8", 0.42, 0.5, params))
+    parts = cp_fixed(read_card(models, "sky130_fd_pr__nfet_01v8", TX_W, TX_L, params),
+                     read_card(models, "sky130_fd_pr__nfet_01v8", RST_W, RST_L, params))
+    return kit, parts
+
+
+# ------------------------------------------------------------------ prediction for the pixel
+def predict(pdk_root: str, section: str, temp_c: float, alpha=None) -> dict[str, float]:
+    """The follower's 1/f charge noise for the pixel as drawn in spice/pixel_pair.sp.
+    alpha: a function of ef giving alpha_CDS over the chain's own transfer; by default one
+    pole at F_CHAIN."""
+    lib, models = kit_paths(pdk_root)
+    sizes = pixel_sizes()
+    w, l = sizes["XSFA"]
+    kit, parts = kit_caps(lib, models, section)
+    row = run_follower(lib, section, temp_c, [(w, l)], cap=sizes["XCFA"])[(w, l)]
+    wm, lm = w * 1e-6, l * 1e-6
+    cp = sum(parts.values()) + row["c_cap"]
+    k = k_from_noise(row["s1"], kit.cox, wm, lm)
+    ef = slope_ef(row["s1"], row["sf"])
+    alpha = alpha(ef) if alpha else alpha_cds(T_CDS, ef)
+    return dict(q_e=charge_noise_e(alpha, k, cp, kit.ce, kit.cox, wm, lm), w=w, l=l, k=k, ef=ef,
+                alpha=alpha, cp_ff=cp * 1e15, ct_ff=c_total(cp, kit.ce, kit.cox, wm, lm) * 1e15)
+
+
+# ------------------------------------------------------------------ the sweep
+def sweep(pdk_root: str) -> list[dict]:
+    lib, models = kit_paths(pdk_root)
+    kit, parts = kit_caps(lib, models)
+    sizes = [(w, l) for w in W_GRID for l in L_GRID]
+    op_tt = run_follower(lib, "tt", 27.0, sizes)
+    op_ss = run_follower(lib, "ss", -20.0, sizes, i_sf=I_SF)
+    table = []
+    for (w, l) in sizes:
+        o = op_tt[(w, l)]
+        wm, lm = w * 1e-6, l * 1e-6
+        a = o["gm"] / (o["gm"] + o["gds"])
+        ef = slope_ef(o["s1"], o["sf"])
+        k = k_from_noise(o["s1"], kit.cox, wm, lm)
+        alpha = alpha_cds(T_CDS, ef)
+        cp = cp_at_cg(CG_TARGET, a, kit.ce, kit.cox, wm, lm)
+        q = charge_noise_e(alpha, k, cp, kit.ce, kit.cox, wm, lm)
+        # thermal floor at 1 MHz through one pole at F_CHAIN, with CDS: 2 x pi/2 f_c
+        q_th = math.sqrt(o["s_white"] * math.pi * F_CHAIN) * c_total(cp, kit.ce, kit.cox, wm, lm) / Q_E
+        why = []
+        if op_ss[(w, l)]["vsg"] > AVDD_MIN - V_COLBIAS_MIN - VRST - V_RS:
+            why.append("h")
+        if o["gm"] < GM_MIN:
+            why.append("m")
+        if a < A_MIN:
+            why.append("a")
+        if cp < sum(parts.values()):
+            why.append("c")          # the follower alone puts CG below target
+        table.append(dict(w=w, l=l, k=k, ef=ef, a=a, cp=cp, q=q, q_th=q_th, gm=o["gm"],
+                          vsg_tt=o["vsg"], vsg_ss=op_ss[(w, l)]["vsg"], why="".join(why),
+                          ct=c_total(cp, kit.ce, kit.cox, wm, lm), c_unit=o["c_cap"]))
+    return table, kit, parts
+
+
 def main(argv: list[str] | None = None) -> int:
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--pdk-root", default=os.environ.get("PDK_ROOT", "/opt/pdk"))
     ap.add_argument("--plot", help="write the noise curve as a PNG here")
+    ap.add_argument("--predict", action="store_true",
+                    help="print the follower's 1/f charge noise for spice/pixel_pair.sp")
+    ap.add_argument("--corner", default="tt", help="process section for --predict (tt ss ff)")
+    ap.add_argument("--temp", type=float, default=27.0, help="temperature for --predict, C")
     args = ap.parse_args(argv)
-
-    comb = os.path.join(args.pdk_root, "sky130A", "libs.tech", "combined")
-    lib = os.path.join(comb, "sky130.lib.spice")
-    models = os.path.join(comb, "continuous", "models_fet.spice")
-    params = ParamSet.from_lib(lib, "tt")
-
-    pcard = read_card(models, "sky130_fd_pr__pfet_01v8", W_MIN, 0.5, params)
-    kit = pfet_kit(pcard)
-    tx_card = read_card(models, "sky130_fd_pr__nfet_01v8", TX_W, TX_L, params)
-    rst_card = read_card(models, "sky130_fd_pr__nfet_01v8", RST_W, RST_L, params)
-    cp_parts = cp_fd(tx_card, rst_card)
-    cp = sum(cp_parts.values())
-    alpha = alpha_cds(T_CDS, kit.ef)
-
-    print("sf_sizing: kit values read from", comb)
-    print(f"  pfet_01v8: toxe = {kit.toxe*1e9:.3f} nm, Cox = {kit.cox*1e3:.3f} fF/um^2, "
-          f"Ce = {kit.ce*1e9:.4f} fF/um (cgso + cgsl + cf)")
-    print(f"  flicker: noia = {kit.noia:.3g}, noib = {kit.noib:.3g}, noic = {kit.noic:.3g}, "
-          f"ef = {kit.ef:g}, em = {kit.em:.3g} V/m, lintnoi = {kit.lintnoi*1e6:+.3f} um")
-    print("  Cp on FD: " + ", ".join(f"{k} {v*1e15:.3f}" for k, v in cp_parts.items())
-          + f"  -> Cp = {cp*1e15:.3f} fF")
-    print(f"  alpha_CDS = {alpha:.3f} (4 sin^2(pi f {T_CDS*1e6:g} us), {F_LOW:g} Hz to 1 GHz, "
-          f"one pole at {F_CHAIN/1e3:g} kHz)")
-
-    sizes = [(w, l) for w in W_GRID for l in L_GRID]
-    print(f"  one-device .op: pfet_01v8 follower at {I_SF*1e6:g} uA, gate at {VRST} V "
-          "(tt 27 C; ss -20 C) ...", flush=True)
-    op_tt = run_follower_ops(lib, "tt", 27.0, sizes)
-    op_ss = run_follower_ops(lib, "ss", -20.0, sizes)
-    vsg_max = AVDD_MIN - V_COLBIAS_MIN - VRST - V_RS
-
-    print(f"\n  R1 headroom: V_SG(ss, -20 C, {I_SF*1e6:g} uA) <= 1.62 - 0.2 - VRST {VRST} - "
-          f"V_RS {V_RS} = {vsg_max:.3f} V")
-    print(f"  CG window {CG_MIN*1e6:g} to {CG_MAX*1e6:g} uV/e- (target {CG_TARGET*1e6:g}); "
-          f"gm_SF >= {GM_MIN*1e6:g} uS (tau_COL)")
-
-    table = []
-    for (w, l) in sizes:
-        o, s = op_tt[(w, l)], op_ss[(w, l)]
-        card = read_card(models, "sky130_fd_pr__pfet_01v8", w, l, params)
-        leff = l * 1e-6 - 2 * kit.lint
-        weff = w * 1e-6 - 2 * kit.wint
-        vsat = card.binned("vsat", leff, weff)
-        k = flicker_k(kit, w, l, o, 300.15, vsat)
-        a = o["gm"] / (o["gm"] + o["gds"])          # follower gain, body at source
-        beta = 1.0 - a
-        wm, lm = w * 1e-6, l * 1e-6
-        ct = c_total(cp, kit.ce, kit.cox, wm, lm, beta)
-        cg = a * Q_E / ct
-        q_e = charge_noise_e(alpha, k, cp, kit.ce, kit.cox, wm, lm, beta)
-        q_paper = charge_noise_e(alpha, k, cp, kit.ce, kit.cox, wm, lm, 1.0)
-        k_sim = o["s_vg_1hz_sim"] * kit.cox * wm * lm
-        table.append(dict(w=w, l=l, k=k, k_sim=k_sim, a=a, beta=beta, ct=ct, cg=cg, q=q_e,
-                          q_paper=q_paper, vsg_tt=o["vsg"], vsg_ss=s["vsg"], gm=o["gm"]))
-
-    print("\n  Noise curve, e- rms of 1/f at FD (C_T with the bootstrap; paper's beta = 1 in [ ]):")
-    print("    W um  L um   K (V^2 F)  K/K_.noise  A      C_T fF  CG uV/e-  Q e-   [Q paper]"
-          "  V_SG tt  V_SG ss-20  gm uS")
-    for r in table:
-        print(f"    {r['w']:4.2f}  {r['l']:4.2f}  {r['k']:.3e}  {r['k']/r['k_sim']:6.2f}     "
-              f"{r['a']:.4f} {r['ct']*1e15:6.2f}  {r['cg']*1e6:7.1f}   {r['q']:5.2f}  "
-              f"[{r['q_paper']:5.2f}]   {r['vsg_tt']:.3f}    {r['vsg_ss']:.3f}     "
-              f"{r['gm']*1e6:5.1f}")
-
-    print("\n  Closed-form optimum (K constant):")
-    for w in W_GRID:
-        rows = [r for r in table if r["w"] == w]
-        beta = float(np.median([r["beta"] for r in rows]))
-        l1 = l_opt_closed_form(cp, kit.ce, kit.cox, w * 1e-6, 1.0) * 1e6
-        lb = l_opt_closed_form(cp, kit.ce, kit.cox, w * 1e-6, beta) * 1e6
-        best = min(rows, key=lambda r: r["q"])
-        print(f"    W = {w:4.2f} um: paper (beta = 1) L_opt = {l1:5.2f} um; bootstrapped "
-              f"(beta = {beta:.3f}) L_opt = {lb:6.1f} um; kit K(L): lowest Q at L = "
-              f"{best['l']:g} um ({best['q']:.2f} e-)")
-
-    # Join the constraints.  CG is set to its target by an FD capacitor (an nfet_01v8 in
-    # depletion at its C-V minimum, flat within a few percent over the corners), so at the
-    # target the charge noise is sqrt(alpha S_vg) C_T with C_T = A q / CG fixed: the follower
-    # with the lowest S_vg wins, and the smallest gate that meets Q_GOAL keeps the n-well
-    # (on COL, 239 times) and FD small.  S_vg uses the larger of the card's K and the
-    # one-device .noise K, so a short-channel misfit of the closed form cannot pick the size.
-    ok = []
-    for r in table:
-        r["k_use"] = max(r["k"], r["k_sim"])
-        ct_target = r["a"] * Q_E / CG_TARGET
-        r["extra"] = ct_target - r["ct"]
-        r["q_target"] = math.sqrt(alpha * r["k_use"] / (kit.cox * r["w"] * 1e-6 * r["l"] * 1e-6)) \
-            * max(ct_target, r["ct"]) / Q_E
-        r["why"] = []
-        if r["vsg_ss"] > vsg_max:
-            r["why"].append("headroom")
-        if r["gm"] < GM_MIN:
-            r["why"].append("gm")
-        if r["a"] < A_MIN:
-            r["why"].append("gain")
-        if r["extra"] < 0:
-            r["why"].append("CG below target")
-        if not r["why"]:
-            ok.append(r)
-    if not ok:
-        print("sf_sizing: no size meets headroom, gm, gain and CG", file=sys.stderr)
+    try:
+        if args.predict:
+            p = predict(args.pdk_root, args.corner, args.temp)
+            print(f"sf_sizing: follower W {p['w']:g} L {p['l']:g} um, {args.corner} {args.temp:g} C: "
+                  f"K {p['k']:.3e} V^2 F, ef {p['ef']:.3f}, alpha {p['alpha']:.2f}, "
+                  f"Cp {p['cp_ff']:.2f} fF, C_T {p['ct_ff']:.2f} fF")
+            print(f"siz_predicted_e = {p['q_e']:.6g}")
+            return 0
+        table, kit, parts = sweep(args.pdk_root)
+    except (KitError, ValueError) as error:
+        print(f"Error: sf_sizing: {error}", file=sys.stderr)
         return 1
-    meets = [r for r in ok if r["q_target"] <= Q_GOAL]
-    pick = min(meets, key=lambda r: (r["w"] * r["l"], r["q_target"])) if meets \
-        else min(ok, key=lambda r: r["q_target"])
-    print(f"\n  At CG = {CG_TARGET*1e6:g} uV/e- (C_T = A q / CG), 1/f noise in e- rms "
-          f"(goal {Q_GOAL:g}; fails: h headroom, m gm_SF, a gain A < {A_MIN}):")
-    print("    L um   " + "  ".join(f"W {w:4.2f}" for w in W_GRID))
-    for l in L_GRID:
-        cells = []
-        for w in W_GRID:
-            r = next(x for x in table if x["w"] == w and x["l"] == l)
-            flag = "".join({"headroom": "h", "gm": "m", "gain": "a"}[t]
-                           for t in r["why"] if t != "CG below target")
-            cells.append(f"{r['q_target']:5.2f}{flag:<2s}")
-        print(f"    {l:4.2f}   " + "  ".join(cells))
 
-    c_unit = op_tt[(pick["w"], pick["l"])]["c_unit"]          # F for a 1 x 1 um unit
-    l_cap = max(0.15, round(pick["extra"] / c_unit * 20) / 20)  # W = 1 um, L to 0.05 um
-    print("\n  Chosen follower: W = {w:g} um, L = {l:g} um".format(**pick))
-    print(f"    V_SG at ss, -20 C: {pick['vsg_ss']:.3f} V <= {vsg_max:.3f} V (R1); "
-          f"gm_SF = {pick['gm']*1e6:.1f} uS at tt; A = {pick['a']:.4f}")
-    print(f"    K (card) = {pick['k']:.3e} V^2 F, K (.noise) = {pick['k_sim']:.3e} V^2 F")
-    print(f"    Follower and Cp alone: C_T = {pick['ct']*1e15:.2f} fF, CG {pick['cg']*1e6:.1f} uV/e-")
-    print(f"    FD capacitor: {pick['extra']*1e15:.2f} fF for CG = {CG_TARGET*1e6:g} uV/e-: "
-          f"nfet_01v8 W = 1 um, L = {l_cap:.2f} um in depletion "
-          f"({c_unit*1e15:.2f} fF per 1 x 1 um unit at {VRST} V)")
-    print(f"    1/f noise at FD there: {pick['q_target']:.2f} e- rms (share 1.5, goal {Q_GOAL:g})")
-    print("    The FD capacitor's length is a first cut from this model of C_T; benches/pixel_cg sets"
-          "\n    it on transistors (the row select's drop lowers A, and with it the bootstrap), and"
-          "\n    spice/pixel_pair.sp records the value it carries.")
-    print("    Reason: the kit's lintnoi makes K grow with L, so S_vg is nearly flat in L and"
-          "\n    falls with W; in the n-well on COL the gate is bootstrapped and costs FD only"
-          "\n    (1 - A) of its capacitance, so the paper's optimum (gate = rest of FD) does not"
-          "\n    bind.  CG is set by the FD capacitor; the smallest gate meeting the noise goal"
-          "\n    with the R1 headroom, gm_SF >= 10 uS and A >= 0.99 is the follower.")
+    vsg_max = AVDD_MIN - V_COLBIAS_MIN - VRST - V_RS
+    print(f"sf_sizing: pfet_01v8 Cox {kit.cox*1e3:.3f} fF/um^2, Ce {kit.ce*1e9:.4f} fF/um; "
+          "fixed Cp " + ", ".join(f"{k} {v*1e15:.3f}" for k, v in parts.items()) + " fF")
+    print(f"  follower {I_SF*1e6:g} uA, gate at {VRST} V; K and ef from one-device .noise at tt, 27 C;"
+          f" CDS {T_CDS*1e6:g} us, chain pole {F_CHAIN/1e6:g} MHz")
+    print(f"  at CG {CG_TARGET*1e6:g} uV/e- (FD capacitor fills Cp); fails: h V_SG(ss, -20 C) > "
+          f"{vsg_max:.3f} V, m gm < {GM_MIN*1e6:g} uS, a A < {A_MIN}, c CG below target")
+    print("    W um  L um  K V^2F     ef    A      C_T fF  Q_1/f e-  Q_th e-  V_SG ss  gm uS  fails")
+    for r in table:
+        print(f"    {r['w']:4.2f}  {r['l']:4.2f}  {r['k']:.3e}  {r['ef']:.2f}  {r['a']:.4f}  "
+              f"{r['ct']*1e15:6.2f}  {r['q']:6.3f}    {r['q_th']:6.3f}   {r['vsg_ss']:.3f}    "
+              f"{r['gm']*1e6:5.1f}  {r['why']}")
+    ok = [r for r in table if not r["why"]]
+    if not ok:
+        print("Error: sf_sizing: no size meets headroom, gm, gain and CG", file=sys.stderr)
+        return 1
+    least = min(r["q"] for r in ok)
+    pick = min((r for r in ok if r["q"] <= least * (1 + FLAT)), key=lambda r: (r["w"] * r["l"], r["q"]))
+    extra = pick["cp"] - sum(parts.values())
+    l_cap = extra / pick["c_unit"]                 # W = 1 um unit, C per um of L
+    print(f"\n  Least 1/f charge noise within the bounds: {least:.3f} e- rms; the smallest gate within "
+          f"{FLAT*100:g}% of it is the follower")
+    print(f"  Chosen follower: W {pick['w']:g} um, "
+          f"L {pick['l']:g} um: {pick['q']:.3f} e- rms of 1/f, {pick['q_th']:.3f} e- thermal "
+          f"(one pole), C_T {pick['ct']*1e15:.2f} fF, V_SG(ss, -20 C) {pick['vsg_ss']:.3f} V, "
+          f"gm {pick['gm']*1e6:.1f} uS, A {pick['a']:.4f}")
+    print(f"  FD capacitor: {extra*1e15:.2f} fF, nfet_01v8 W 1 um, L about {l_cap:.2f} um "
+          f"({pick['c_unit']*1e15:.2f} fF for 1 x 1 um at {VRST} V); pixel_cg sets it on transistors")
+    for w in sorted(set(r["w"] for r in ok)):
+        best = min((r for r in ok if r["w"] == w), key=lambda r: r["q"])
+        cpw = best["cp"]
+        print(f"    W {w:4.2f}: least Q at L {best['l']:g} um ({best['q']:.3f} e-); "
+              f"K-constant optimum L {l_opt_closed_form(cpw, kit.ce, kit.cox, w*1e-6)*1e6:.2f} um")
 
     if args.plot:
-        try:
-            import matplotlib
-            matplotlib.use("Agg")
-            import matplotlib.pyplot as plt
-        except ImportError:
-            print("  (matplotlib not installed: no plot written; the numbers above stand)")
-        else:
-            fig, ax = plt.subplots(figsize=(5.6, 3.6), dpi=110)
-            for w in W_GRID:
-                rows = [r for r in table if r["w"] == w]
-                line, = ax.plot([r["l"] for r in rows], [r["q_target"] for r in rows], "s-",
-                                label=f"W {w:g} um, at CG {CG_TARGET*1e6:g} uV/e-")
-                ax.plot([r["l"] for r in rows], [r["q_paper"] for r in rows], "o--",
-                        color=line.get_color(), alpha=0.6, label=f"W {w:g} um, paper's C_T")
-            ax.plot([pick["l"]], [pick["q_target"]], "k*", markersize=12, label="chosen")
-            ax.set_xscale("log")
-            ticks = [0.15, 0.25, 0.5, 1.0, 2.0, 4.0]
-            ax.set_xticks(ticks)
-            ax.set_xticklabels([f"{t:g}" for t in ticks])
-            ax.minorticks_off()
-            ax.set_xlabel("follower L (um)")
-            ax.set_ylabel("1/f charge noise at FD (e- rms)")
-            ax.set_title("pfet_01v8 follower, 2 uA, tt 27 C, CDS 3.5 us "
-                         "(model/sf_sizing.py, schematic kit values)", fontsize=7)
-            ax.grid(True, alpha=0.3)
-            ax.legend(fontsize=6, ncol=2)
-            fig.tight_layout()
-            fig.savefig(args.plot)
-            print(f"  plot written: {args.plot}")
+        import matplotlib
+        matplotlib.use("Agg")
+        import matplotlib.pyplot as plt
+        fig, ax = plt.subplots(figsize=(5.6, 3.6), dpi=110)
+        for w in W_GRID:
+            rows = [r for r in table if r["w"] == w]
+            ax.plot([r["l"] for r in rows], [r["q"] for r in rows], "s-", label=f"W {w:g} um")
+            bad = [r for r in rows if r["why"]]
+            ax.plot([r["l"] for r in bad], [r["q"] for r in bad], "kx", markersize=5)
+        ax.plot([pick["l"]], [pick["q"]], "k*", markersize=12, label="chosen")
+        ax.set_xscale("log")
+        ticks = [0.15, 0.25, 0.5, 1.0, 2.0]
+        ax.set_xticks(ticks)
+        ax.set_xticklabels([f"{t:g}" for t in ticks])
+        ax.minorticks_off()
+        ax.set_xlabel("follower L (um)")
+        ax.set_ylabel("1/f charge noise at FD (e- rms)")
+        ax.set_title(f"pfet_01v8 follower, {I_SF*1e6:g} uA, tt 27 C, CG {CG_TARGET*1e6:g} uV/e-, "
+                     "x: outside a bound (model/sf_sizing.py)", fontsize=7)
+        ax.grid(True, alpha=0.3)
+        ax.legend(fontsize=6, ncol=2)
+        fig.tight_layout()
+        fig.savefig(args.plot)
+        print(f"  plot written: {args.plot}")
     return 0
 
 

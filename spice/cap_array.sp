@@ -6,8 +6,8 @@
 *                         |     VREF       VREF                   |
 *                         +--SAZ (AZ1) ---------------------------+
 *                         +--SAZD (dummy, AZ1B)                   |
-*                                                  AGND--SG1--NL--[CG1]--+  (gain-1 load)
-*                                                             +--SN------+  (SN on at gain 64)
+*                                                  AGND--SG1--NL--[CG1]--+  (gain-1 and auto-zero load)
+*                                                             +--SN------+  (SN on at gain 64, AZ1 open)
 *
 * Gain 64 (G64 high): feedback Cu alone; the 63 switched units have both plates on VREF (S2, S4)
 * and reach INN only through S1's off capacitance (a few fF), so they do not load INN to AC ground
@@ -16,8 +16,9 @@
 * (ota_stb bench, from its broken loop at 10 kHz), 64.8 to 65.0 in the closed loop (read_noise
 * bench, the row), against 70 allowed (schematic).
 * Gain 1 (G64 low): S1 and S3 put the 63 units in parallel with the fixed one: 64 Cu / 64 Cu,
-* and SG1 grounds CG1, which the OTA needs on OUT at gain 1 only (its own load is sized for gain 64).
-* AZ1 high: SAZ closes OUT to INN (the OTA in unity feedback stores its offset on INN).
+* and SG1 grounds CG1, which the OTA needs on OUT at gain 1 (its own load is sized for gain 64).
+* AZ1 high: SAZ closes OUT to INN (the OTA in unity feedback stores its offset on INN), and SG1
+* grounds CG1 at either gain: the unity-feedback loop needs it more than gain 1 does.
 *
 * Cu: cap_mim_m3_1 3 x 3 um, C = 2 fF/um^2 x 3.15^2 = 19.8 fF at nominal; each unit its own
 * instance, so each draws its own mismatch: sigma(Cu) = 0.47% / 3.15 = 0.15%, and the gain
@@ -44,6 +45,17 @@ XIG1N G64B G64 AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 p
 XIG1P G64B G64 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 XIG2N G64D G64B AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 XIG2P G64D G64B AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+* --- Load select: LB = NAND(G64, AZ1B) grounds CG1 (SG1) at gain 1 or while AZ1 is high;
+* LN = NOR(LB, AZ1) ties NL to OUT (SN) otherwise. SN opens on AZ1 itself before SG1 closes, and
+* closes only after LB has fallen: break before make both ways, so OUT never sees AGND.
+XLBN1 LB G64 LBM AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.06 pd=1.42 ps=0.71
+XLBN2 LBM AZ1B AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.06 as=0.12 pd=0.71 ps=1.42
+XLBP1 LB G64 AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLBP2 LB AZ1B AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+XLNN1 LN LB AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLNN2 LN AZ1 AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XLNP1 LNM LB AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.12 pd=2.26 ps=1.13
+XLNP2 LN AZ1 LNM AVDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.15 ad=0.12 as=0.24 pd=1.13 ps=2.26
 
 * --- Auto-zero switch OUT-INN and its charge-injection dummy on INN.
 * SAZ 0.84/0.15: about 4 kohm on at VREF, against 1.3 pF on INN (5 ns); its channel and overlap
@@ -71,22 +83,26 @@ XS3P B G64D OUT AVDD sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 
 * S4 parks B on VREF at gain 64: minimum nfet.
 XS4 B G64D VREF AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
-* --- Gain-1 load. The OTA carries 76 fF on OUT, sized for gain 64, where more load would slow VAMP's
-* tracking of the column line after the transfer (ota.sp). Gain 1 has the largest feedback factor
-* and needs about 220 fF for its phase margin (69.5 to 72.6 deg at the four corners, ota_stb bench,
-* schematic; 63 to 64 deg without CG1). CG1, MIM 8.35 x 8.35 um (2 fF/um^2 x 8.5^2 = 145 fF), is
-* grounded by SG1 at gain 1 only. SG1, nfet 2/0.5 with its gate at G64B, is 1.2 to 1.6 kohm on
-* (one-device .op, ff_hot and ss_hot): a zero with CG1 near 700 MHz, far above the 8 to 9 MHz
-* crossover; L = 0.5 rather than 0.15 cuts its leakage from NL at gain 64 from 50 to 9 pA (ff_hot,
+* --- Gain-1 and auto-zero load. The OTA carries 76 fF on OUT, sized for gain 64, where more load
+* would slow VAMP's tracking of the column line after the transfer (ota.sp). Gain 1 and the
+* auto-zero loop (unity feedback) have the largest feedback factors and need about 220 fF for their
+* phase margin (ota_stb bench). CG1, MIM 15 x 15 um (2 fF/um^2 x 15.15^2 = 459 fF), is grounded
+* by SG1 at gain 1 and while AZ1 is high: the auto-zero loop's phase margin 62.2 to 64.9 deg over the
+* four corners with 145 fF, 64.9 to 67.7 with 346 fF, 66.4 to 69.2 with 459 fF (ota_stb, schematic).
+* SG1, nfet 2/0.5 with its gate at LB, is 1.2 to 1.6 kohm on
+* (one-device .op, ff_hot and ss_hot): a zero with CG1 near 220 MHz, far above the 6 to 10 MHz
+* crossovers; L = 0.5 rather than 0.15 cuts its leakage from NL at gain 64 from 50 to 9 pA (ff_hot,
 * 1 V across it), which OUT supplies through SN. At gain 64 SN ties NL to OUT, so CG1 holds no
 * charge and loads nothing; OUT sees only NL's junctions and wire (about 3 fF). Left floating
 * instead, NL followed OUT down when TX rails it and dipped to -0.4 V (ss_hot), forward-biasing
 * SG1's junction into the substrate beside the array (about 14 fC a line). SN, minimum nfet with
-* its gate at G64D, conducts whenever OUT is below about 0.8 V, so NL can never go below OUT; above
-* that it is off with no charge on CG1 and NL follows OUT through it.
-XCG1 NL OUT sky130_fd_pr__cap_mim_m3_1 w=8.35 l=8.35
-XSG1 NL G64B AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XSN NL G64D OUT AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
+* its gate at LN, conducts whenever OUT is below about 0.8 V, so NL can never go below OUT; above
+* that it is off with no charge on CG1 and NL follows OUT through it. When AZ1 opens at gain 64,
+* CG1's charge stays between its plates as SN shorts them; only NL's few fF come from OUT, which
+* the OTA supplies while INN holds its charge.
+XCG1 NL OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
+XSG1 NL LB AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XSN NL LN OUT AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
 
 * --- Wiring and bottom-plate estimates (schematic only; the drawn array replaces them).
 * INN: about 300 um of metal 4 over the array to the top plates (about 15 fF).
