@@ -10,7 +10,7 @@ the output with the chain's own gain G_e in V/e-. So
     N = sqrt( integral S_out(f) 4 sin^2(pi f T_cds) df ) / G_e.
 
 G_e comes from the same plot: onoise / inoise is |V_out / I_FD|, and a current i into FD is a
-charge i / (j 2 pi f), so G_e = |V_out / I_FD| 2 pi f_ref e at f_ref = 10 kHz, where the chain
+charge i / (j 2 pi f), so G_e = |V_out / I_FD| 2 pi f_ref e at f_ref = 30 kHz, where the chain
 is settled: above the poles of the weakly conducting switches that hold its floating nodes
 (design review R5: at most a few hundred Hz) and far below its bandwidth.
 The weight oscillates with period 1/T_cds, far faster than log-spaced points can follow above
@@ -22,13 +22,13 @@ times the mean of S_out at its two ends (S_out is smooth in f, the weight is not
 Each device's share comes the same way from its own output density; the shares are summed by
 block, and their powers add up to the total.
 
-The chain's bandwidth from FD, chain_bw_khz, is where |G(f)| / |G(10 kHz)| first falls below
-1/sqrt(2) above 10 kHz.
+The chain's bandwidth from FD, chain_bw_khz, is where |G(f)| / |G(30 kHz)| first falls below
+1/sqrt(2) above 30 kHz.
 
-The follower's 1/f share against the sizing script (design review V3): the share of the device
-FOLLOWER's flicker component, siz_chain_e, and model/sf_sizing.py's prediction for the same
+The follower's 1/f share against the sizing script (design review V3): the share of pixel A's
+follower's flicker component (the pfet_01v8 with its gate on FDA in the run's netlist), siz_chain_e, and model/sf_sizing.py's prediction for the same
 pixel at the corner's process and temperature, siz_predicted_e, with alpha_CDS taken over this
-chain's own transfer |G(f) / G(10 kHz)|^2; siz_error_pct = |predicted / chain - 1| x 100.
+chain's own transfer |G(f) / G(30 kHz)|^2; siz_error_pct = |predicted / chain - 1| x 100.
 
 Usage: cds_noise.py RAW [RAW2] [--tcds S] [--siz]
 Prints noise_e, gain_uv_per_e (G_e), chain_bw_khz, noise_<block>_e for each block, with a second
@@ -47,8 +47,7 @@ import numpy as np
 
 ELECTRON = 1.602176634e-19
 T_CDS = 3.5e-6
-F_REF = 1e4
-FOLLOWER = "xpix.xsfa"
+F_REF = 3e4
 # Sub-components that ngspice lists beside each device's total output noise.
 _PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf|shot)$")
 # Instance paths of the deck (chain_ac.sp) and the block each belongs to; first match wins.
@@ -163,12 +162,27 @@ def alpha_of_chain(f, h, ef=1.0, tcds=T_CDS):
     return float(np.sum(0.5 * (p[1:] + p[:-1]) * interval_weights(f, tcds)))
 
 
-def follower_flicker(vectors):
-    """The output density of the follower's flicker component."""
-    hits = [v for name, v in vectors.items()
-            if name.lower().startswith("onoise.m." + FOLLOWER + ".") and name.lower().endswith(".1overf")]
+def follower_in(netlist, cell="pixel_pair", gate="fda"):
+    """The instance name of pixel A's follower in a netlist's pixel_pair: the one pfet_01v8 whose
+    gate is FDA and whose drain is AGND (the schematic's XSFA, or an extracted device)."""
+    body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist, re.M | re.S | re.I)
+    if not body:
+        raise RawError(f"the netlist has no subcircuit {cell}")
+    lines = re.sub(r"\n\+", " ", body.group(0)).split("\n")
+    found = [words[0].lower() for words in (line.split() for line in lines)
+             if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() == "sky130_fd_pr__pfet_01v8"
+             and words[2].lower() == gate and words[1].lower() == "agnd"]
+    if len(found) != 1:
+        raise RawError(f"{cell} has {len(found)} pfet_01v8 with gate {gate.upper()} and drain AGND, not one")
+    return found[0]
+
+
+def follower_flicker(vectors, follower="xsfa"):
+    """The output density of the follower's flicker component (the device in pixel A, xpix)."""
+    key = f"onoise.m.xpix.{follower}."
+    hits = [v for name, v in vectors.items() if name.lower().startswith(key) and name.lower().endswith(".1overf")]
     if len(hits) != 1:
-        raise RawError(f"the noise plot has {len(hits)} flicker components of the follower {FOLLOWER}, not one")
+        raise RawError(f"the noise plot has {len(hits)} flicker components of the follower xpix.{follower}, not one")
     return hits[0]
 
 
@@ -226,10 +240,14 @@ def main(argv=None):
             print(f"noise_hold2_e = {other:.6g}")
             print(f"noise_hold_change_pct = {abs(other - total) / total * 100:.6g}")
         if args.siz:
-            chain = cds_volts(f, follower_flicker(vectors), args.tcds) / gain
             section, temp = os.environ.get("SIGNOFF_PROCESS"), os.environ.get("SIGNOFF_TEMP")
-            if not section or not temp:
-                raise ValueError("--siz needs SIGNOFF_PROCESS and SIGNOFF_TEMP")
+            if not section or not temp or not os.environ.get("SIGNOFF_DIR"):
+                raise ValueError("--siz needs SIGNOFF_PROCESS, SIGNOFF_TEMP and SIGNOFF_DIR")
+            cells = os.path.join(os.environ["SIGNOFF_DIR"], "cells.spice")
+            if not os.path.isfile(cells):
+                raise ValueError(f"{cells}: no such file (the run's netlist, for the follower's name)")
+            follower = follower_in(open(cells, errors="replace").read())
+            chain = cds_volts(f, follower_flicker(vectors, follower), args.tcds) / gain
             sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
             import sf_sizing
             try:

@@ -10,18 +10,16 @@
 * same switches biased into weak conduction: FD by the reset nfet (RST at rst_hold), INN by cap_array's
 * AZ1 switch (AZ1 at az1_hold), X and Y by the comparator's auto-zero switches (their gate node AZI
 * at az2_hold, stage 2 released with AZS at 0 V), col_bias's held gates by its sampling switch (SMP
-* at smp_hold; on chip SMP is AZ1, here it has a level of its own). Each level is found by bisection
-* over operating points so that the switch's resistance is FD and X 300 Gohm, INN and col_bias's gates
-* 10 Gohm. Their poles: FD 140 Hz, X 9 Hz, col_bias's gates 5 Hz, where the CDS weighting is below
-* 1e-5; INN's switch lies across the feedback unit Cu and puts a pole at 1 / (2 pi R Cu) = 0.8 kHz
-* (weighting 3e-4). Everything is then run again with each resistance changed tenfold, FD's, X's and
-* INN's up, the gates' down; the deck prints both, and the change. A weakly conducting switch passes
-* at most about n kT/q / R: at 85 C the junctions on INN leak about 3 pA (schematic, ss_hot), more
-* than 100 Gohm can pass, so the second pass cannot hold INN there and the change is large: at 85 C
-* design review R5 stays open (see docs/review.md). Ten times less at X would close stage 1 on itself
-* through Y below 10 kHz; ten times less at INN moves the feedback pole to 8 kHz.
-* The operating point is printed: VAMP, INN - VREF, COL, and the holding resistances.
-*
+* at smp_hold). Each level is found by bisection over operating points so that the switch's
+* resistance is FD and X 300 Gohm, INN 30 Gohm, col_bias's gates 10 Gohm. Their poles: FD 140 Hz,
+* X 9 Hz, INN 0.27 kHz (across the feedback unit: 1 / (2 pi R Cu)), col_bias's gates 5 Hz; the CDS
+* weighting there is at most 3.5e-5. The second pass changes each resistance tenfold, each in the
+* direction its node can bear: FD's up (its 0.3 pA of junction leakage at 85 C then sets it about
+* 0.1 V below VRST, which the follower stays linear over), INN's, X's and the gates' down (at 85 C
+* their leakage, about 3 pA on INN, would pull INN or X off their levels at ten times the
+* resistance and rail the chain); the deck prints both passes and the change. A drawn block's devices have no schematic names, so
+* the resistance of the reset and AZ1 switches is read on replicas: the same kit device with its
+* terminals copied from the circuit's nodes by ideal sensing sources (bench-side, loading nothing).
 * Read noise. .noise from an AC current into FD to the comparator's first-stage output (O1 - D1),
 * the decision point, 1 Hz to 1 GHz, 20 points a decade, with each device's contribution;
 * benches/cds_noise.py weights the output's noise power by the CDS transfer 4 sin^2(pi f T_cds),
@@ -100,13 +98,22 @@ Vaz1b xamp.xcap.az1b avdd dc 0
 Vaz2_pin az2 0 dc 0
 Vaz2_hold xcmp.azi 0 dc {az2_hold}
 Vaz2_release xcmp.azs 0 dc 0
+* replicas of the reset switch (FD) and the AZ1 switch (INN), for their resistance
+Erd_d rd_d 0 xpix.fda 0 1
+Erd_g rd_g 0 rsta 0 1
+Erd_s rd_s 0 vrst 0 1
+Xrep_rst rd_d rd_g rd_s agnd sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.0756 as=0.1218 pd=0.78 ps=1.42
+Eaz_d az_d 0 vamp 0 1
+Eaz_g az_g 0 az1 0 1
+Eaz_s az_s 0 xamp.inn 0 1
+Xrep_az az_d az_g az_s agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
 .control
 set num_threads=1
 * Values are carried between analyses in shell variables (set), since each analysis makes a new plot.
 * Pass 1 holds at the target resistances, pass 2 with each changed tenfold.
 foreach mult 1 2
-  * pass 2: FD, X and INN ten times higher, col_bias's gates ten times lower
+  * pass 2: FD ten times higher; INN, X and col_bias's gates ten times lower
   if $mult = 1
     set up = 1
     set down = 1
@@ -138,17 +145,17 @@ foreach mult 1 2
     alterparam az2_hold = $m_az2
     reset
     op
-    if 1 / @m.xpix.xrsta.msky130_fd_pr__nfet_01v8[gds] > 300e9 * $up
+    if 1 / @m.xrep_rst.msky130_fd_pr__nfet_01v8[gds] > 300e9 * $up
       set lo_rst = $m_rst
     else
       set hi_rst = $m_rst
     end
-    if 1 / @m.xamp.xcap.xsaz.msky130_fd_pr__nfet_01v8[gds] > 10e9 * $up
+    if 1 / @m.xrep_az.msky130_fd_pr__nfet_01v8[gds] > 30e9 * $down
       set lo_az1 = $m_az1
     else
       set hi_az1 = $m_az1
     end
-    if 1 / @m.xcmp.xsx.msky130_fd_pr__nfet_01v8[gds] > 300e9 * $up
+    if 1 / @m.xcmp.xsx.msky130_fd_pr__nfet_01v8[gds] > 300e9 * $down
       set lo_az2 = $m_az2
     else
       set hi_az2 = $m_az2
@@ -160,8 +167,8 @@ foreach mult 1 2
     end
   end
   * ---- the operating point at the levels found (the last bisection step)
-  let r_fd_gohm = 1e-9 / @m.xpix.xrsta.msky130_fd_pr__nfet_01v8[gds]
-  let r_inn_gohm = 1e-9 / @m.xamp.xcap.xsaz.msky130_fd_pr__nfet_01v8[gds]
+  let r_fd_gohm = 1e-9 / @m.xrep_rst.msky130_fd_pr__nfet_01v8[gds]
+  let r_inn_gohm = 1e-9 / @m.xrep_az.msky130_fd_pr__nfet_01v8[gds]
   let r_x_gohm = 1e-9 / @m.xcmp.xsx.msky130_fd_pr__nfet_01v8[gds]
   let r_smp_gohm = 1e-9 / @m.xcb.xsw.msky130_fd_pr__nfet_01v8[gds]
   let i_sf_ua = abs(@m.xcb.xmb1.msky130_fd_pr__pfet_01v8[id] + @m.xcb.xmb2.msky130_fd_pr__pfet_01v8[id]) * 1e6

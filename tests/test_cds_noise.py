@@ -65,8 +65,11 @@ def test_cds_interval_matters():
 def test_gain_known_answer():
     # |V/I| = 1e12 V/A at 10 kHz: a charge of one electron gives 1e12 * 2 pi 1e4 * e volts
     f = np.array([1e3, 1e4, 1e5])
-    gain = cds_noise.gain_per_electron(f, np.array([1.0, 1.0, 1.0]), np.array([1e-12, 1e-12, 1e-12]))
+    gain = cds_noise.gain_per_electron(f, np.array([1.0, 1.0, 1.0]), np.array([1e-12, 1e-12, 1e-12]), f_ref=1e4)
     assert gain == pytest.approx(1e12 * 2 * math.pi * 1e4 * E, rel=1e-9)
+    # read by default at 30 kHz
+    gain = cds_noise.gain_per_electron(f, np.array([1.0, 1.0, 1.0]), np.array([1e-12, 1e-12, 1e-12]))
+    assert gain == pytest.approx(1e12 * 2 * math.pi * 3e4 * E, rel=1e-9)
     # a transfer that falls as 1/f (a capacitor's) is read at 10 kHz, between the points
     g2 = cds_noise.gain_per_electron(np.array([1e3, 1e5]), np.array([10.0, 0.1]), np.array([1e-12, 1e-12]))
     assert g2 == pytest.approx(1e12 * 2 * math.pi * 1e4 * E, rel=1e-9)
@@ -89,8 +92,8 @@ def test_small_raw_case():
     assert len(vectors["frequency"]) == 4
     total, gain, shares = cds_noise.analyse(vectors, T)
     f = vectors["frequency"]
-    # onoise 5e-6 V/rtHz everywhere, |V/I| = 1e12 V/A
-    assert gain == pytest.approx(1e12 * 2 * math.pi * 1e4 * E, rel=1e-9)
+    # onoise 5e-6 V/rtHz everywhere, |V/I| = 1e12 V/A, read at 30 kHz
+    assert gain == pytest.approx(1e12 * 2 * math.pi * 3e4 * E, rel=1e-9)
     assert total == pytest.approx(cds_noise.cds_volts(f, np.full(4, 5e-6), T) / gain, rel=1e-9)
     # the two devices carry 3/5 and 4/5 of the density: shares 0.6 and 0.8 of the total
     assert shares["pixel_pair"] == pytest.approx(0.6 * total, rel=1e-9)
@@ -139,3 +142,71 @@ def test_devices_must_add_up(tmp_path):
     vectors["onoise_spectrum"] = vectors["onoise_spectrum"] * 2
     with pytest.raises(cds_noise.RawError):
         cds_noise.analyse(vectors, T)
+
+
+def _one_pole(fc, f):
+    return 1 / np.sqrt(1 + (f / fc) ** 2)
+
+
+def test_transfer_and_bandwidth_known_answer():
+    # a charge into FD through a chain with one pole at 700 kHz: |V/I| = G / (2 pi f) / sqrt(1 + (f/fc)^2)
+    f = np.logspace(0, 9, 9 * 20 + 1)
+    onoise = 1e-6 / f * _one_pole(7e5, f)
+    inoise = np.full(len(f), 1e-15)
+    h = cds_noise.transfer(f, onoise, inoise)
+    assert np.allclose(h, _one_pole(7e5, f) / _one_pole(7e5, 3e4), rtol=2e-3)
+    assert cds_noise.bandwidth(f, h) == pytest.approx(7e5, rel=0.01)
+    # a pole at twice the frequency reads twice the bandwidth
+    h2 = cds_noise.transfer(f, 1e-6 / f * _one_pole(1.4e6, f), inoise)
+    assert cds_noise.bandwidth(f, h2) == pytest.approx(1.4e6, rel=0.01)
+
+
+def test_bandwidth_never_reached_fails():
+    f = np.logspace(0, 6, 121)
+    with pytest.raises(ValueError):
+        cds_noise.bandwidth(f, np.ones(len(f)))
+
+
+def test_alpha_of_chain_known_answer():
+    # f T << 1: alpha = 4 pi^2 T^2 (fc^2 / 2) ln((1 + (fh/fc)^2) / (1 + (fl/fc)^2)) for ef = 1
+    t, fc = 1e-9, 1e3
+    f = np.logspace(0, 6, 6 * 400 + 1)
+    got = cds_noise.alpha_of_chain(f, _one_pole(fc, f), 1.0, t)
+    expect = 4 * math.pi ** 2 * t ** 2 * fc ** 2 / 2 * math.log((1 + 1e12 / fc ** 2) / (1 + 1 / fc ** 2))
+    assert got == pytest.approx(expect, rel=2e-3)
+    # twice the transfer is four times alpha
+    assert cds_noise.alpha_of_chain(f, 2 * _one_pole(fc, f), 1.0, t) == pytest.approx(4 * got, rel=1e-9)
+
+
+SCHEMATIC = """* pixel
+.subckt pixel_pair COL PDA PDB TXA TXB RSTA RSTB RSA_N RSB_N VRST AGND
+XRSA COL RSA_N SA COL sky130_fd_pr__pfet_01v8 w=1.5 l=0.15
+XSFA AGND FDA SA COL sky130_fd_pr__pfet_01v8 w=1.5 l=0.18
+XSFB AGND FDB SB COL sky130_fd_pr__pfet_01v8 w=1.5 l=0.18
+.ends pixel_pair
+"""
+
+
+def test_follower_found_in_schematic_and_extracted_netlists():
+    assert cds_noise.follower_in(SCHEMATIC) == "xsfa"
+    extracted = SCHEMATIC.replace("XSFA AGND FDA SA COL", "X7 AGND FDA a_1_2# COL").replace("XSFB", "X3")
+    assert cds_noise.follower_in(extracted) == "x7"
+
+
+def test_follower_missing_or_doubled_fails():
+    with pytest.raises(cds_noise.RawError):
+        cds_noise.follower_in(SCHEMATIC.replace("XSFA AGND FDA", "XSFA AGND FDX"))
+    with pytest.raises(cds_noise.RawError):
+        cds_noise.follower_in(SCHEMATIC.replace("XSFB AGND FDB", "XSFB AGND FDA"))
+    with pytest.raises(cds_noise.RawError):
+        cds_noise.follower_in("* no pixel here\n")
+
+
+def test_follower_flicker_picks_its_own_vector():
+    v = {"onoise.m.xpix.xsfa.msky130_fd_pr__pfet_01v8.1overf": np.ones(3),
+         "onoise.m.xpix.xsfa.msky130_fd_pr__pfet_01v8.id": 2 * np.ones(3),
+         "onoise.m.xpix.xsfb.msky130_fd_pr__pfet_01v8.1overf": 3 * np.ones(3)}
+    assert cds_noise.follower_flicker(v, "xsfa")[0] == 1.0
+    assert cds_noise.follower_flicker(v, "xsfb")[0] == 3.0
+    with pytest.raises(cds_noise.RawError):
+        cds_noise.follower_flicker(v, "x7")

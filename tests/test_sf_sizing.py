@@ -35,11 +35,6 @@ def test_l_opt_moves_with_cp_by_the_known_amount():
     assert l2 / l1 == pytest.approx(4.2 / 2.2, rel=1e-9)
 
 
-def test_l_opt_bootstrapped_known_answer():
-    # beta 0.5: 0.5 x 2/3 Cox W L = Cp + 1.5 Ce W  ->  L = 2.15 fF / 2.667 nF/m = 0.80625 um
-    assert sf.l_opt_closed_form(CP, CE, COX, W, beta=0.5) == pytest.approx(0.80625e-6, rel=1e-9)
-
-
 def test_noise_known_answer_at_l_opt():
     # At L_opt: C_T = 2 (Cp + 2 Ce W) = 4.4 fF, Cox W L = 3.3 fF; alpha 1, K 1e-24 V^2 F:
     # Q^2 = 1e-24 x 4.4e-15^2 / 3.3e-15 = 5.8667e-39 C^2 -> 0.4781 e-
@@ -48,10 +43,9 @@ def test_noise_known_answer_at_l_opt():
     assert q == pytest.approx(math.sqrt(5.8666667e-39) / sf.Q_E, rel=1e-6)
 
 
-@pytest.mark.parametrize("beta", [1.0, 0.3])
-def test_noise_is_lowest_at_l_opt(beta):
-    l_opt = sf.l_opt_closed_form(CP, CE, COX, W, beta)
-    q = lambda l: sf.charge_noise_e(6.0, 1e-24, CP, CE, COX, W, l, beta)  # noqa: E731
+def test_noise_is_lowest_at_l_opt():
+    l_opt = sf.l_opt_closed_form(CP, CE, COX, W)
+    q = lambda l: sf.charge_noise_e(6.0, 1e-24, CP, CE, COX, W, l)  # noqa: E731
     assert q(l_opt) < q(l_opt / 2)
     assert q(l_opt) < q(2 * l_opt)
     # and a small step either way does not go lower (it is the minimum, not just below both)
@@ -62,7 +56,7 @@ def test_l_opt_rejects_bad_inputs():
     with pytest.raises(ValueError):
         sf.l_opt_closed_form(CP, CE, 0.0, W)
     with pytest.raises(ValueError):
-        sf.l_opt_closed_form(CP, CE, COX, W, beta=0.0)
+        sf.l_opt_closed_form(CP, CE, COX, 0.0)
 
 
 def test_alpha_cds_known_answer_short_interval():
@@ -91,6 +85,56 @@ def test_kit_parse_typed_in_case():
     assert kit.noia == 2.0e42 and kit.lintnoi == -1e-7 and kit.em == 4.0e7
     # binned vsat at Leff = 1 um: 1e5 + 0.01 / 1e-6
     assert card.binned("vsat", 1e-6, 1e-6) == pytest.approx(1.1e5, rel=1e-12)
+
+
+def test_total_capacitance_is_the_whole_sense_node():
+    # C_T = Cp + 2 Ce W + 2/3 Cox W L: 2 + 0.2 + 2/3 x 8 x 0.5 = 4.8667 fF at L = 0.5 um
+    assert sf.c_total(CP, CE, COX, W, 0.5e-6) == pytest.approx(4.866667e-15, rel=1e-6)
+
+
+def test_cp_at_cg_known_answer_and_round_trip():
+    # A 0.9, CG 40 uV/e-: C_eff = 0.9 q / 40 uV = 3.6049 fF; Cp = C_eff - Ce W - 0.1 (Ce W + 2/3 Cox W L)
+    a, cg, l = 0.9, 40e-6, 0.5e-6
+    cp = sf.cp_at_cg(cg, a, CE, COX, W, l)
+    c_eff = a * sf.Q_E / cg
+    assert cp == pytest.approx(c_eff - 0.1e-15 - 0.1 * (0.1e-15 + 2 / 3 * 8e-3 * 1e-6 * 0.5e-6), rel=1e-9)
+    # the bootstrapped capacitance that it gives puts CG back at 40 uV/e-
+    back = cp + CE * W + (1 - a) * (CE * W + 2 / 3 * COX * W * l)
+    assert a * sf.Q_E / back == pytest.approx(cg, rel=1e-12)
+    # a higher CG leaves less room for the FD capacitor
+    assert sf.cp_at_cg(45e-6, a, CE, COX, W, l) < cp
+
+
+def test_k_from_noise_and_slope():
+    # S_vg(1 Hz) = 1e-10 V^2/Hz on Cox W L = 8 fF: K = 8e-25 V^2 F; half the area, twice the density
+    assert sf.k_from_noise(1e-10, COX, W, 1e-6) == pytest.approx(8e-25, rel=1e-12)
+    assert sf.k_from_noise(2e-10, COX, W, 0.5e-6) == pytest.approx(8e-25, rel=1e-12)
+    # S ~ 1/f^1.2: the density at 100 Hz is 100^-1.2 of that at 1 Hz
+    assert sf.slope_ef(1.0, 100.0 ** -1.2) == pytest.approx(1.2, rel=1e-12)
+    # swapped order reads a rising spectrum, ef < 0
+    assert sf.slope_ef(100.0 ** -1.2, 1.0) == pytest.approx(-1.2, rel=1e-12)
+    with pytest.raises(ValueError):
+        sf.k_from_noise(float("nan"), COX, W, 1e-6)
+    with pytest.raises(ValueError):
+        sf.slope_ef(0.0, 1.0)
+
+
+PIXEL = os.path.join(CASE, "pixel_pair.sp")
+
+
+def test_pixel_sizes_from_a_typed_in_pixel():
+    sizes = sf.pixel_sizes(PIXEL)
+    assert sizes == {"XSFA": (1.5, 0.18), "XCFA": (1.0, 0.85)}
+
+
+def test_pixel_without_follower_fails(tmp_path):
+    text = open(PIXEL, encoding="utf-8").read().replace("XSFA", "XSFQ")
+    bad = tmp_path / "pixel_pair.sp"
+    bad.write_text(text, encoding="utf-8")
+    with pytest.raises(sf.KitError, match="XSFA"):
+        sf.pixel_sizes(str(bad))
+    with pytest.raises(sf.KitError, match="missing"):
+        sf.pixel_sizes(str(tmp_path / "none.sp"))
 
 
 def test_size_outside_every_bin_raises():
