@@ -17,7 +17,7 @@
 #                         venv of its own, the counter's benches (RTL and cells), its planted fault,
 #                         and the comparator-with-counter and amplifier-recovery cases at four corners
 #   make amp-recovery     tests/cases/amp_recovery.sp at tt, ss_cold, ss_hot and ff_hot
-#   make sizing           the follower sizing (model/sf_sizing.py), with its plot in docs/
+#   make sizing           the follower sizing (model/sf_sizing.py), with its plot in doc/
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs after the tests)
 
 SHELL := /bin/bash
@@ -104,7 +104,7 @@ $(VENV)/.done: requirements.txt
 	touch $@
 
 line: cosim
-	signoff sim signoff/aldlume.toml channel --corner tt
+	@benches/line.sh $(CORNER)
 
 py-test: venv
 	$(VENV)/bin/python -m pytest -q tests
@@ -116,7 +116,7 @@ amp-recovery:
 	    tests/cases/run_listed.sh amp_recovery $$c $(BUILD)/cases || status=1; done; exit $$status
 
 sizing: venv
-	$(VENV)/bin/python model/sf_sizing.py --plot docs/sf_sizing.png
+	$(VENV)/bin/python model/sf_sizing.py --plot doc/sf_sizing.png
 
 signoff: all
 	@for c in signoff/*.toml; do case $$c in *.limits.toml) ;; *) signoff run $$c -j 8 ;; esac; done

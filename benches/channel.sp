@@ -1,94 +1,94 @@
-* channel: the whole column converts three lines on transistors, the counter in d_cosim
-*
-* One transient of three 12 us lines (line timing in inc/line_timing.inc), pixel A of the selected
-* pair read every line: line 1 dark (0 e-), line 2 200 e-, line 3 20 e-. Every analog block is
-* transistors (inc/column.inc); the counter is rtl/col_counter.sv in Icarus through d_cosim
-* (inc/counter_cosim.inc), reading the comparator's CMP and giving the signed code, signal minus
-* reset, which is read at the end of each line.
-*
-* The code is judged against a prediction taken from measurements of their own at this corner, not
-* from the waveform that made it (so that clipping or a wrong gain shows):
-*  - CG from a second column on the same row lines (fixture "cg": pixel_pair, col_bias, column load
-*    and the amplifier's input capacitance), measured as pixel_cg does: dV_COL across the transfer
-*    of 200 e- less that of 0 e-, over 200.
-*  - G from a third column's amplifier (fixture "g": col_amp with its comparator as load, VIN
-*    driven through the column line's impedance): a small step, fully settled, at gain 64 in line 1
-*    and at gain 1 in line 2 (-2 mV and -100 mV at VIN at 5.2 us of the line), read at 3.35 us and
-*    7.85 us of the line, where no ramp moves: while the ramp falls it pulls VAMP through the
-*    comparator's capacitors (equally in both conversions, but not in a gain read across one).
-*   P = 200 CG G / 3 mV;  code_error_pct = |(code_200 - code_dark) - P| / P x 100.
-*   The 20 e- line is held to P / 10 within 1.5 counts (code_error_20e_counts): a small packet
-*   crosses early, and shows what the ramp's pull on VAMP through the comparator's capacitors
-*   would cost it.
-*   The gains are printed, and held to 64 and 1 by rows of the project's own (gain64, gain1).
-* Also printed for the design review: the dark code (R4, R9, R11), COL's drift between AZ1 opening
-* and the reset crossing in counts (R3), the AZ1 step at VAMP (R4, before AZ2 opens, with COL's
-* drift in it), and VAMP's highest value on the 200 e- line (R8).
-* Everything here is schematic (no block is drawn yet).
+* Whole column on transistors: four lines converted, the counter in d_cosim
+* Lines of 12 us (inc/line_timing.inc), pixel A read in each: line 0 settles the column (dark, not
+* judged), line 1 dark, line 2 200 e-, line 3 20 e-. Every analog block is transistors
+* (inc/column.inc); the counter is rtl/col_counter.sv in Icarus (inc/counter_cosim.inc).
+* The prediction comes from measurements of its own at this corner, not from the judged waveform:
+*   CG from fixture cg (the next column's pixel, col_bias, load and input capacitance, on the same
+*   row lines): dV_COL across the transfer of 200 e- less that of 0 e-, over 200;
+*   G from fixture g (a column amplifier with its comparator, VIN through the column's impedance):
+*   a small settled step at gain 64 (line 1) and gain 1 (line 2), read where no ramp moves;
+*   P = 200 CG G / 3 mV; code_error_pct = |(code_200 - code_dark) - P| / P x 100.
+* Fine codes: each conversion's CMP fall against its count window's first clock edge, in counts;
+* the line's fine code is signal less reset. The 20 e- line is judged on them, to a fraction of a
+* count: code_error_20e_pct = |(fine_20 - fine_dark) - P / 10| / (P / 10) x 100; fine_check_counts,
+* the largest gap between a line's fine code and the counter's, shows the reads right.
+* Also printed (design review): code_dark (R4, R9, R11), col_drift_counts (R3), az1_step_mv (R4),
+* vamp_max_200_v (R8), gain64 and gain1 (second review, case 1).
 
 .param vdd=1.8 dvdd=1.8
-* ngspice's default gmin (1 pS across every junction) adds about 3 counts of dark pedestal through
-* FD's junctions that the silicon does not have (see pixel_cg); the kit's leakage stays in.
+* gmin 1 pS would add about 3 counts of false dark pedestal through FD's junctions
 .option gmin=1e-15
+
+* Include
 .include inc/column.inc
 .include inc/counter_cosim.inc
 
-* ---- photodiode of pixel A: 200 e- in line 2, 20 e- in line 3, nothing in line 1
-Xpd2 pda xpix.fda agnd photodiode n_e=200 t_on=17.25u t_off=17.40u t_edge=5n
-Xpd3 pda xpix.fda agnd photodiode n_e=20 t_on=29.25u t_off=29.40u t_edge=5n
+* Photodiode of pixel A: 200 e- in line 2, 20 e- in line 3
+Xpd2 pda xpix.fda agnd photodiode n_e=200 t_on=29.25u t_off=29.40u t_edge=5n
+Xpd3 pda xpix.fda agnd photodiode n_e=20 t_on=41.25u t_off=41.40u t_edge=5n
 
-* ---- the counter (d_cosim), on DVDD's levels
+* Counter
 Xcnt clk rst_n cmp up en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 code counter_cosim
 
-* ---- fixture cg: the next column's pixel on the same row lines (line 1: 0 e-, line 2: 200 e-)
+* Fixture cg: the next column's pixel on the same row lines, 0 e- in line 1, 200 e- in line 2
 Xpixc colc pdac pdbc txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
 Xcbc colc vbp vbpc smp avdd agnd col_bias
 Xloadc colc vrsoff vtxoff vrstoff vrst vpd agnd column_load
 XCinc colc agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-Xpdc pdac xpixc.fda agnd photodiode n_e=200 t_on=17.25u t_off=17.40u t_edge=5n
+Xpdc pdac xpixc.fda agnd photodiode n_e=200 t_on=29.25u t_off=29.40u t_edge=5n
 Rpdbc vpd pdbc 1meg
 
-* ---- fixture g: a column amplifier with its comparator, VIN through the column's impedance
-* (1/gm of the follower, about 40 kohm, and about 2.5 pF on the line). VIN steps -2 mV at 5.2 us
-* (gain 64, line 1) and -100 mV at 17.2 us (gain 1, line 2), each back before the line ends.
-Vving vin_src 0 pwl(0 1.1 5.2u 1.1 5.21u 1.098 11.9u 1.098 11.91u 1.1 17.2u 1.1 17.21u 1.0 23.9u 1.0 23.91u 1.1)
+* Fixture g: amplifier and comparator, VIN through 40 kohm and 2.5 pF (the column line);
+* -2 mV at gain 64 in line 1, -100 mV at gain 1 in line 2
+Vving vin_src 0 pwl(0 1.1 17.2u 1.1 17.21u 1.098 23.9u 1.098 23.91u 1.1 29.2u 1.1 29.21u 1.0 35.9u 1.0 35.91u 1.1)
 Rving vin_src ving 40k
 Cving ving agnd 2.5p
-Vg64g_src g64g_src 0 pwl(0 {vdd} 12.1u {vdd} 12.11u 0 24.1u 0 24.11u {vdd})
+Vg64g_src g64g_src 0 pwl(0 {vdd} 24.1u {vdd} 24.11u 0 36.1u 0 36.11u {vdd})
 Rg64g g64g_src g64g 2k
 Xampg ving vampg vref az1 g64g vbp vbpc vbn vbnc avdd agnd col_amp
 Xcmpg vampg ramp az2 cmpg vbp vbn avdd agnd dvdd dgnd comparator
 
 .control
 set num_threads=1
-save v(col) v(vamp) v(cmp) v(code) v(colc) v(vampg) v(ving)
-tran 1n 36u
+save v(col) v(vamp) v(cmp) v(code) v(colc) v(vampg) v(ving) v(dvdd)
+tran 1n 48u
 set ok = 1
-* ---- codes, read 0.6 us after each signal window closes
-meas tran code_dark find v(code) at=11.5u
-meas tran code_200 find v(code) at=23.5u
-meas tran code_20 find v(code) at=35.5u
-* ---- fixture cg: dV_COL across each transfer (5.1 us to 7.85 us of the line)
-meas tran c1a find v(colc) at=5.1u
-meas tran c1b find v(colc) at=7.85u
-meas tran c2a find v(colc) at=17.1u
-meas tran c2b find v(colc) at=19.85u
-* ---- fixture g: gain 64 in line 1, gain 1 in line 2
-meas tran g1a find v(vampg) at=3.35u
-meas tran g1b find v(vampg) at=7.85u
-meas tran v1a find v(ving) at=3.35u
-meas tran v1b find v(ving) at=7.85u
-meas tran g2a find v(vampg) at=15.35u
-meas tran g2b find v(vampg) at=19.85u
-meas tran v2a find v(ving) at=15.35u
-meas tran v2b find v(ving) at=19.85u
-* ---- design review figures, line 1 (dark) and line 2 (200 e-)
-meas tran col_az1 find v(col) at=2.4u
-meas tran t_cross1 when v(cmp)=0.9 fall=1 from=4.401u to=5.041u
-meas tran vamp_az1a find v(vamp) at=2.39u
-meas tran vamp_az1b find v(vamp) at=3.39u
-meas tran vamp_max_200_v max v(vamp) from=12u to=24u
+meas tran dv find v(dvdd) at=1u
+let half = dv / 2
+* codes, 1 us after each signal window closes
+meas tran code_dark find v(code) at=23.5u
+meas tran code_200 find v(code) at=35.5u
+meas tran code_20 find v(code) at=47.5u
+* CMP falls: reset and signal conversions of lines 1 to 3
+meas tran tr1 when v(cmp)=$&half fall=1 from=16.401u to=17.041u
+meas tran ts1 when v(cmp)=$&half fall=1 from=19.901u to=22.461u
+meas tran tr2 when v(cmp)=$&half fall=1 from=28.401u to=29.041u
+meas tran ts2 when v(cmp)=$&half fall=1 from=31.901u to=34.461u
+meas tran tr3 when v(cmp)=$&half fall=1 from=40.401u to=41.041u
+meas tran ts3 when v(cmp)=$&half fall=1 from=43.901u to=46.461u
+* fixture cg
+meas tran c1a find v(colc) at=17.1u
+meas tran c1b find v(colc) at=19.85u
+meas tran c2a find v(colc) at=29.1u
+meas tran c2b find v(colc) at=31.85u
+* fixture g
+meas tran g1a find v(vampg) at=15.35u
+meas tran g1b find v(vampg) at=19.85u
+meas tran v1a find v(ving) at=15.35u
+meas tran v1b find v(ving) at=19.85u
+meas tran g2a find v(vampg) at=27.35u
+meas tran g2b find v(vampg) at=31.85u
+meas tran v2a find v(ving) at=27.35u
+meas tran v2b find v(ving) at=31.85u
+* design review figures on line 1 (dark) and line 2 (200 e-)
+meas tran col_az1 find v(col) at=14.4u
+meas tran vamp_az1a find v(vamp) at=14.39u
+meas tran vamp_az1b find v(vamp) at=15.39u
+meas tran vamp_max_200_v max v(vamp) from=24u to=36u
 if length(code_dark) = 0 or length(code_200) = 0 or length(code_20) = 0
+  set ok = 0
+end
+if length(tr1) = 0 or length(ts1) = 0 or length(tr2) = 0 or length(ts2) = 0 or length(tr3) = 0 or length(ts3) = 0
   set ok = 0
 end
 if length(c1a) = 0 or length(c1b) = 0 or length(c2a) = 0 or length(c2b) = 0
@@ -100,23 +100,34 @@ end
 if length(v1a) = 0 or length(v1b) = 0 or length(v2a) = 0 or length(v2b) = 0
   set ok = 0
 end
-if length(col_az1) = 0 or length(t_cross1) = 0 or length(vamp_az1a) = 0 or length(vamp_az1b) = 0
+if length(col_az1) = 0 or length(vamp_az1a) = 0 or length(vamp_az1b) = 0 or length(vamp_max_200_v) = 0
   set ok = 0
 end
 if $ok = 1
-  meas tran col_cross find v(col) at=$&t_cross1
+  meas tran col_cross find v(col) at=$&tr1
   let cg_uv_per_e = ((c1b - c1a) - (c2b - c2a)) / 200 * 1e6
   let gain64 = -(g1b - g1a) / (v1b - v1a)
   let gain1 = -(g2b - g2a) / (v2b - v2a)
   let p_counts = 200 * cg_uv_per_e * 1e-6 * gain64 / 3e-3
+  let e_per_count = 3e-3 / gain64 / (cg_uv_per_e * 1e-6)
+  * fine codes: window edges at 12 k + 4.405 us and 12 k + 7.905 us, 10 ns a count
+  let fine_dark = ((ts1 - 19.905u) - (tr1 - 16.405u)) / 10n
+  let fine_200 = ((ts2 - 31.905u) - (tr2 - 28.405u)) / 10n
+  let fine_20 = ((ts3 - 43.905u) - (tr3 - 40.405u)) / 10n
   let code_diff_200 = code_200 - code_dark
   let code_error_pct = abs(code_diff_200 - p_counts) / p_counts * 100
+  let fine_diff_200 = fine_200 - fine_dark
+  let fine_error_200_pct = abs(fine_diff_200 - p_counts) / p_counts * 100
   let code_diff_20 = code_20 - code_dark
-  let code_error_20e_counts = abs(code_diff_20 - p_counts / 10)
+  let fine_diff_20 = fine_20 - fine_dark
+  let code_error_20e_pct = abs(fine_diff_20 - p_counts / 10) / (p_counts / 10) * 100
+  * the fine codes against the counter's own: within a count and a half, or a read is wrong
+  let fine_check_counts = max(abs(code_dark - fine_dark), max(abs(code_200 - fine_200), abs(code_20 - fine_20)))
   let col_drift_counts = abs(col_cross - col_az1) * gain64 / 3e-3
   let az1_step_mv = (vamp_az1b - vamp_az1a) * 1000
-  print cg_uv_per_e gain64 gain1 p_counts code_dark code_200 code_20 code_diff_200 code_diff_20
-  print code_error_pct code_error_20e_counts col_drift_counts az1_step_mv vamp_max_200_v
+  print cg_uv_per_e gain64 gain1 p_counts e_per_count code_dark code_200 code_20 code_diff_200 code_diff_20
+  print fine_dark fine_200 fine_20 fine_diff_200 fine_diff_20 fine_error_200_pct fine_check_counts
+  print code_error_pct code_error_20e_pct col_drift_counts az1_step_mv vamp_max_200_v
 else
   echo "Error: channel: a measure failed"
 end

@@ -32,7 +32,7 @@
 * DVDD: the NOR's edges, and its threshold while X rests at its auto-zero level (0.02 to 1.6 uA
 * averaged over the dark and bright lines of the case; most at ff_hot).
 * Figures (schematic; tests/cases/comparator_counter.sp at tt, ss_cold, ss_hot, ff_hot, and
-* the tt_mm and ss_mm runs in docs/design-notes.md): delay from X crossing its auto-zero level
+* the tt_mm and ss_mm runs in doc/design-notes.md): delay from X crossing its auto-zero level
 * to CMP falling, at the ramp's 0.14 mV/ns at X, 16 to 21 ns nominal, 22.6 ns at most over 24
 * mismatch samples; reset and signal conversions within 1.3 ns of each other. Noise at the
 * decision, an estimate from .noise (AZ switches held weakly on, O1 weighted by the CDS of the

@@ -1,0 +1,10 @@
+#!/bin/sh
+# Writes counter_power.sp in the run's folder: run.sp's model header, then inc/counter_power.inc.
+# Usage (from the power bench): sh ROOT/benches/inc/counter_power.sh ROOT
+set -eu
+root=$1
+sed -n '1,/^\.include cells\.spice$/p' run.sp > counter_power.sp
+grep -q '^\.include cells\.spice$' counter_power.sp
+pdk=${PDK_ROOT:-/opt/pdk}
+[ -f "$pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice" ]
+sed -e "s|@ROOT@|$root|g" -e "s|@PDK_ROOT@|$pdk|g" "$root/benches/inc/counter_power.inc" >> counter_power.sp

@@ -1,0 +1,37 @@
+#!/usr/bin/env bash
+# The main job: the whole column converts four lines at one corner; prints what it does and a summary.
+# Usage: benches/line.sh [CORNER]   (tt ss_cold ss_hot ff_hot)
+set -u -o pipefail
+corner=${1:-tt}
+root=$(cd "$(dirname "$0")/.." && pwd)
+cd "$root"
+pdk=${PDK_ROOT:-/opt/pdk}
+case $corner in tt|ss_cold|ss_hot|ff_hot) ;; *) echo "line: no corner '$corner'; choose tt, ss_cold, ss_hot or ff_hot" >&2; exit 2 ;; esac
+[ -d "$pdk/sky130A/libs.tech/combined" ] || { echo "line: PDK_ROOT=$pdk holds no SKY130 kit (sky130A/libs.tech/combined); set PDK_ROOT to the kit's folder" >&2; exit 1; }
+for tool in signoff ngspice vvp python3; do
+    command -v $tool >/dev/null || { echo "line: $tool is not on PATH" >&2; exit 1; }
+done
+[ -f build/counter/col_counter.vvp ] || { echo "line: build/counter/col_counter.vvp is missing: run make cosim" >&2; exit 1; }
+log=build/line/$corner.signoff.log
+run=build/signoff/aldlume.sim.channel/spec/channel/$corner/run.log
+mkdir -p build/line
+echo "line: the column converts four 12 us lines at $corner (settling, dark, 200 e-, 20 e-):"
+echo "line: every analog block on transistors, the counter in d_cosim; about 3 to 5 minutes"
+start=$(date +%s)
+signoff sim signoff/aldlume.toml channel --corner "$corner" > "$log" 2>&1 &
+pid=$!
+while kill -0 $pid 2>/dev/null; do
+    sleep 15
+    kill -0 $pid 2>/dev/null && printf 'line: simulating, %d s\n' $(( $(date +%s) - start ))
+done
+wait $pid
+code=$?
+if [ $code -ne 0 ] || [ ! -f "$run" ]; then
+    tail -n 15 "$log" >&2
+    echo "line: the channel bench failed at $corner (signoff's log: $log)" >&2
+    exit 1
+fi
+printf 'line: done in %d s\n\n' $(( $(date +%s) - start ))
+python3 benches/line_summary.py "$run" "$corner" || exit 1
+grep -E "^row (conversion|conversion_tt|conversion_20e|gain64|gain1|dark_code|vamp_window)," "$log" | sed 's/^/  /'
+echo "  signoff's log: $log"
