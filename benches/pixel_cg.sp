@@ -15,7 +15,8 @@
 * gate at least 0.15 V below both terminals; FD sits at 0.07 to 0.09 V). RST is high from the
 * start and falls at 0.4 us: the operating point then has COL near this line's level, as the
 * previous row leaves it on a sensor. Each run is 8 us, to 2 us after TX falls.
-* Everything here is schematic; the photodiode model senses FD as xpix.fda.
+* The pair is its schematic, or its extracted layout where it is drawn; the photodiode model
+* senses FD as xpix.fda, a net labelled in the layout.
 
 .param vdd=1.8 dvdd=1.8
 * ngspice puts gmin (1 pS by default) across every junction: on FD's three (TX's two sides, the
@@ -29,6 +30,8 @@
 .include inc/bias.inc
 .include inc/photodiode.inc
 .include inc/column_load.inc
+.include ../spice/col_bias.sp
+.include ../spice/bias_gen.sp
 
 * ---- the IP on the column line
 Xpix col pda pdb txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
