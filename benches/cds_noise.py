@@ -164,16 +164,17 @@ def alpha_of_chain(f, h, ef=1.0, tcds=T_CDS):
 
 def follower_in(netlist, cell="pixel_pair", gate="fda"):
     """The instance name of pixel A's follower in a netlist's pixel_pair: the one pfet_01v8 whose
-    gate is FDA and whose drain is AGND (the schematic's XSFA, or an extracted device)."""
+    gate is FDA and one of whose diffusions is AGND (the schematic's XSFA, or an extracted device,
+    whose drain and source Magic may swap)."""
     body = re.search(rf"^\.subckt\s+{cell}\s.*?^\.ends", netlist, re.M | re.S | re.I)
     if not body:
         raise RawError(f"the netlist has no subcircuit {cell}")
     lines = re.sub(r"\n\+", " ", body.group(0)).split("\n")
     found = [words[0].lower() for words in (line.split() for line in lines)
              if len(words) >= 6 and words[0][0] in "xX" and words[5].lower() == "sky130_fd_pr__pfet_01v8"
-             and words[2].lower() == gate and words[1].lower() == "agnd"]
+             and words[2].lower() == gate and "agnd" in (words[1].lower(), words[3].lower())]
     if len(found) != 1:
-        raise RawError(f"{cell} has {len(found)} pfet_01v8 with gate {gate.upper()} and drain AGND, not one")
+        raise RawError(f"{cell} has {len(found)} pfet_01v8 with gate {gate.upper()} on AGND, not one")
     return found[0]
 
 

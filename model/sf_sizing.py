@@ -50,9 +50,9 @@ PIXEL = os.path.join(HERE, "..", "spice", "pixel_pair.sp")
 # ---- pixel and chain (spice/pixel_pair.sp; architecture) ----
 TX_W, TX_L = 0.42, 0.50            # transfer gate nfet_01v8, um
 RST_W, RST_L = 0.42, 0.15          # reset nfet_01v8, um
-FD_AD = 0.0756                     # FD diffusion per device, um^2 (half of 0.42 x 0.36)
-FD_PD = 0.78                       # and its perimeter, um
-C_WIRE_FD = 0.40e-15               # FD wiring estimate, F
+FD_AD = 0.0609                     # FD diffusion per device, um^2 (half of the drawn 0.42 x 0.29)
+FD_PD = 0.71                       # and its perimeter, um
+C_WIRE_FD = 0.69e-15               # FD wiring of the drawn pair (its extraction), F
 VRST = 0.12                        # FD reset level, V
 V_RS = 0.03                        # row-select drop, V
 I_SF = 2.0e-6                      # follower current, A
@@ -254,36 +254,6 @@ def pfet_kit(card: Card) -> Kit:
                lint=card.get("lint"), wint=card.get("wint"), card=card)
 
 
-def junction_cap(card: Card, w_um: float, ad_um2: float, pd_um: float, v_rev: float) -> float:
-    """Drain junction of a BSIM4 nfet (permod = 1: PD includes the gate edge), F."""
-    ad, pd, w = ad_um2 * 1e-12, pd_um * 1e-6, w_um * 1e-6
-
-    def f(pb: float, mj: float) -> float:
-        return (1.0 + v_rev / pb) ** (-mj)
-
-    c_area = card.get("cjs") * ad * f(card.get("pbs"), card.get("mjs"))
-    c_side = card.get("cjsws") * max(pd - w, 0.0) * f(card.get("pbsws"), card.get("mjsws"))
-    c_gate = card.get("cjswgs") * w * f(card.get("pbswgs"), card.get("mjswgs"))
-    return c_area + c_side + c_gate
-
-
-def overlap_cap(card: Card, w_um: float) -> float:
-    """Gate-drain overlap and fringe of an nfet whose gate is held by its driver, F."""
-    return (card.get("cgdo") + card.opt("cgdl") + card.get("cf")) * w_um * 1e-6
-
-
-def cp_fd(nfet_tx: Card, nfet_rst: Card) -> dict[str, float]:
-    """Cp: what loads FD besides the follower: TX and RST drains and the wiring."""
-    parts = {}
-    for tag, card, w in (("tx", nfet_tx, TX_W), ("rst", nfet_rst, RST_W)):
-        parts[f"{tag}_junction"] = junction_cap(card, w, FD_AD, FD_PD, VRST)
-        parts[f"{tag}_overlap"] = overlap_cap(card, w)
-    parts["wiring"] = C_WIRE_FD
-    parts["extra"] = C_FD_EXTRA
-    return parts
-
-
-# ------------------------------------------------------------------ the noise model
 def alpha_cds(t_cds: float, ef: float = 1.0, f_chain: float = F_CHAIN,
               f_low: float = F_LOW, f_high: float = 1e9, points_per_decade: int = 400) -> float:
     """alpha_CDS = int 4 sin^2(pi f T_cds) / (1 + (f/f_chain)^2) f^-ef df  (1 Hz units)."""

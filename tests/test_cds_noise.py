@@ -191,6 +191,8 @@ def test_follower_found_in_schematic_and_extracted_netlists():
     assert cds_noise.follower_in(SCHEMATIC) == "xsfa"
     extracted = SCHEMATIC.replace("XSFA AGND FDA SA COL", "X7 AGND FDA a_1_2# COL").replace("XSFB", "X3")
     assert cds_noise.follower_in(extracted) == "x7"
+    swapped = SCHEMATIC.replace("XSFA AGND FDA SA COL", "X4 sa fda AGND COL").replace("XSFB", "X9")
+    assert cds_noise.follower_in(swapped) == "x4"
 
 
 def test_follower_missing_or_doubled_fails():

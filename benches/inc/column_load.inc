@@ -3,7 +3,7 @@
 *  - The column wire: an estimate, 480 rows at a 3 um pitch, 1.44 mm of metal 2 at about
 *    0.2 fF/um to the substrate and neighbours: 0.3 pF.
 *  - The other 239 pixel pairs, unselected, as ONE pixel_pair instance with m = 239 (design
-*    review: lumping keeps the channel transient short). Their row selects are off at VRSOFF,
+*    review: lumping keeps the channel transient short), and the n-well junctions of all 240. Their row selects are off at VRSOFF,
 *    their TX and RST gates at their off levels, their photodiodes at VPD, their reset drains
 *    on VRST. They load COL with their n-wells, the row selects' overlaps and junctions.
 * Ports: COL, VRSOFF (row-select off rail), VTXOFF, VRSTOFF (TX and RST off levels), VRST,
@@ -11,6 +11,9 @@
 .subckt column_load COL VRSOFF VTXOFF VRSTOFF VRST VPD AGND
 Cwire COL AGND 0.3p
 Xrows COL VPD VPD VTXOFF VTXOFF VRSTOFF VRSTOFF VRSOFF VRSOFF VRST AGND pixel_pair m=239
+* n-well junctions of all 240 pairs, the selected one's too: the drawn pair's well is 7.363 um^2
+* with 10.92 um of edge, and its extraction gives it only as 0.88 fF of area capacitance
+XDNW AGND COL sky130_fd_pr__model__parasitic__diode_pd2nw area={240*7.363} perim={240*10.92}
 .ends column_load
 
 * rsoff_filter: the chip's row-select off rail, AVDD through a two-section RC low-pass (one per

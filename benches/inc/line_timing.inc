@@ -1,4 +1,4 @@
-* Bench-side timing generator of the column: one line every 12 us, repeated without end.
+* Bench-side timing generator of the column: one line every 12 us, repeated (the clock for four lines).
 * Times are the architecture's line timing (design review R3, R4), with SMP added for col_bias.
 *   t (us)        event
 *   0.00-11.90    RS (row select, active low) on; 11.9-12.0 off (next row)
@@ -46,10 +46,17 @@ Vramp_src ramp_src 0 pwl(0 {ramp_az} 4.35u {ramp_az} 4.4u {ramp_az+0.045} 5.04u 
 + 7.85u {ramp_az} 7.9u {ramp_az+0.045} 10.46u {ramp_az+0.045-0.3*2.56} 10.51u {ramp_az} 12u {ramp_az}) r=0
 Rramp_drv ramp_src ramp 1k
 
-* Counter inputs (DVDD domain). The column clock runs only in the two count windows (design review R7).
-Vclk_raw clk_raw 0 pulse(0 {dvdd} 5n 0.2n 0.2n 4.8n 10n)
-Vwin win 0 pwl(0 0 4.401u 0 4.402u 1 5.041u 1 5.042u 0 7.901u 0 7.902u 1 10.461u 1 10.462u 0 12u 0) r=0
-Bclk clk_gated 0 v = v(clk_raw)*v(win)
+* Counter inputs (DVDD domain). The column clock runs only in the two count windows (design review R7):
+* 64 and 256 pulses a line, for four lines, each train a source of its own in series, so that
+* no clock edge outside the windows sets a time step.
+Vclk_r0 clk_1 0 pulse(0 {dvdd} 4.405u 0.2n 0.2n 4.8n 10n 64)
+Vclk_s0 clk_2 clk_1 pulse(0 {dvdd} 7.905u 0.2n 0.2n 4.8n 10n 256)
+Vclk_r1 clk_3 clk_2 pulse(0 {dvdd} 16.405u 0.2n 0.2n 4.8n 10n 64)
+Vclk_s1 clk_4 clk_3 pulse(0 {dvdd} 19.905u 0.2n 0.2n 4.8n 10n 256)
+Vclk_r2 clk_5 clk_4 pulse(0 {dvdd} 28.405u 0.2n 0.2n 4.8n 10n 64)
+Vclk_s2 clk_6 clk_5 pulse(0 {dvdd} 31.905u 0.2n 0.2n 4.8n 10n 256)
+Vclk_r3 clk_7 clk_6 pulse(0 {dvdd} 40.405u 0.2n 0.2n 4.8n 10n 64)
+Vclk_s3 clk_gated clk_7 pulse(0 {dvdd} 43.905u 0.2n 0.2n 4.8n 10n 256)
 Rclk_drv clk_gated clk 200
 Ven_src en_src 0 pwl(0 0 4.401u 0 4.402u {dvdd} 5.041u {dvdd} 5.042u 0 7.901u 0 7.902u {dvdd} 10.461u {dvdd} 10.462u 0 12u 0) r=0
 Ren_drv en_src en 200
