@@ -26,6 +26,9 @@
 .include inc/supplies.inc
 .include inc/bias.inc
 .include inc/amp_vref.inc
+.include ../spice/cap_array.sp
+.include ../spice/comparator.sp
+.include ../spice/bias_gen.sp
 
 * --- The amplifier at gain 1, loop broken at the OTA's output.
 XOTA vref inn oa vbp vbpc vbn vbnc avdd agnd ota
@@ -145,9 +148,7 @@ if abs(err) > 0.5
   quit 1
 end
 let vsd_tail = v(avdd) - v(xota.tail)
-let gmin_us = @m.xota.x2.msky130_fd_pr__pfet_01v8_lvt[gm]*1e6
 echo "tail_vsd_v = $&vsd_tail"
-echo "gm_in_us = $&gmin_us"
 let inn_off_mv = (v(inn) - v(vref))*1000
 echo "op: vamp = $&v(vamp) V, inn - vref = $&inn_off_mv mV, az1 gate = $&vg V"
 

@@ -48,8 +48,8 @@ XN1 F1 D1 R1 AGND sky130_fd_pr__nfet_01v8 w=13.5 l=3 ad=3.92 as=3.92 pd=27.58 ps
 XN2 F2 D1 R2 AGND sky130_fd_pr__nfet_01v8 w=13.5 l=3 ad=3.92 as=3.92 pd=27.58 ps=27.58
 * res_high_po 0.35 x 8 um: about 9 kohm at tt (10 kohm at ss, high resistance). The pair shares one
 * mismatch only through the mirror's ratio, which auto-zero takes out with the rest of the offset.
-XRS1 R1 AGND AGND sky130_fd_pr__res_high_po w=0.35 l=8
-XRS2 R2 AGND AGND sky130_fd_pr__res_high_po w=0.35 l=8
+XRS1 R1 AGND AGND sky130_fd_pr__res_high_po_0p35 l=8
+XRS2 R2 AGND AGND sky130_fd_pr__res_high_po_0p35 l=8
 
 * NMOS cascodes on VBNC, 2 uA each: 16/1. L = 1 doubles gm/gds against L = 0.5 (gm/gds about 110);
 * W/L = 8 a uA (twice the contract's density) lowers V_GS so the fold nodes sit at 0.27 V (0.33 V
@@ -89,10 +89,4 @@ XPC2 OUT VBPC S2 AVDD sky130_fd_pr__pfet_01v8 w=28 l=2 ad=8.12 as=8.12 pd=56.58 
 * the corners (read_noise bench, an estimate from .noise). Gain 1 needs about 220 fF for its phase
 * margin: cap_array switches the other 145 fF in at gain 1 only.
 XCL OUT AGND sky130_fd_pr__cap_mim_m3_1 w=6 l=6
-
-* Wiring estimates (schematic only; the drawn cell replaces them): D1 and the fold nodes run about
-* 30 um on metal 1 between device rows (about 3 fF each).
-CWD1 D1 AGND 3f
-CWF1 F1 AGND 3f
-CWF2 F2 AGND 3f
 .ends ota
