@@ -92,8 +92,7 @@ comparator-case: cosim
 	@tests/cases/run_comparator_counter.sh $(CORNER) $(BUILD)/cases
 
 comparator-corners: cosim
-	@status=0; for c in tt ss_cold ss_hot ff_hot; do \
-	    tests/cases/run_listed.sh comparator_counter $$c $(BUILD)/cases || status=1; done; exit $$status
+	@tests/cases/run_corners.sh comparator_counter $(BUILD)/cases $(AMP_CORNERS)
 
 # ---- the main job, the tests, sign-off ----
 VENV := $(BUILD)/venv
@@ -109,11 +108,11 @@ line: cosim
 py-test: venv
 	$(VENV)/bin/python -m pytest -q tests
 
-test: py-test counter-tb counter-gl counter-fault comparator-corners amp-recovery
+test: py-test counter-tb counter-gl counter-fault
+	@$(MAKE) -s -j2 comparator-corners amp-recovery
 
 amp-recovery:
-	@status=0; for c in $(AMP_CORNERS); do \
-	    tests/cases/run_listed.sh amp_recovery $$c $(BUILD)/cases || status=1; done; exit $$status
+	@tests/cases/run_corners.sh amp_recovery $(BUILD)/cases $(AMP_CORNERS)
 
 sizing: venv
 	$(VENV)/bin/python model/sf_sizing.py --plot doc/sf_sizing.png

@@ -4,10 +4,10 @@
 .include inc/bias.inc
 * A unit sink under a unit cascode, into a 1 V node; a unit source under a cascode, from a 0.6 V node.
 XNS nsd vbn agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XNC nout vbnc nsd agnd sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XNC nout vbnc nsd agnd sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vnout nout 0 1.0
 XPS psd vbp avdd avdd sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XPC pout vbpc psd avdd sky130_fd_pr__pfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XPC pout vbpc psd avdd sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
 Vpout pout 0 0.6
 .control
 op

@@ -14,12 +14,10 @@
 * 1.27 pF of feedback at gain 1 a pole near 4 Hz, six decades below the crossover.
 *
 * Figures: pm_deg (row pm_gain1, min 60), ugf_gain1_mhz, a0_db (the OTA's own gain, loaded, at
-* 10 Hz), gm_in_us (input device X2, schematic probe), tail_vsd_v (tail source's V_SD, design
-* review R2),
-* hold_gohm, tian_check_pm_deg (the formula on a known loop, below), and from a second copy of the
+* 10 Hz), tail_vsd_v (tail source's V_SD, design review R2), hold_gohm, tian_check_pm_deg (the formula on a known loop, below), and from a second copy of the
 * amplifier at gain 64: pm_gain64_deg (above 90 deg: the column's RC behind the 64 Cu gives the
-* feedback factor a zero), ugf_gain64_mhz and noise_gain_g64 (R6, at most 70); from two more copies
-* with AZ1 closed (design review V1), pm_az_g64_deg, pm_az_g1_deg and the lower of the two, pm_az_deg.
+* feedback factor a zero) and ugf_gain64_mhz; from two more copies with AZ1 closed (design review
+* V1), pm_az_g64_deg, pm_az_g1_deg and the lower of the two, pm_az_deg.
 * The output range (R8) is the bench ota_range: its DC sweeps take minutes a corner beside these
 * copies' comparators.
 .param vdd=1.8 dvdd=1.8
@@ -61,8 +59,8 @@ Rg64_drv g64_src g64 2k
 Vaz1_src az1_src 0 dc {az1_hold}
 Raz1_drv az1_src az1 2k
 
-* --- The same loop at gain 64 (G64 high), broken the same way: its phase margin, and the noise gain
-* NG = |v(vamp64)/v(inn64)| at 10 kHz under voltage injection (design review R6: at most 70).
+* --- The same loop at gain 64 (G64 high), broken the same way: its phase margin (the noise gain,
+* design review R6, is read closed-loop by the read_noise bench).
 XOTA64 vref inn64 oa64 vbp vbpc vbn vbnc avdd agnd ota
 Vprb64 vamp64 oa64 dc 0 ac 1
 Iprb64 0 oa64 dc 0 ac 0
@@ -114,12 +112,18 @@ Crefb rb 0 0.05p
 Vrprb rb ra dc 0 ac 1
 Irprb 0 ra dc 0 ac 0
 
+* replica of the AZ1 switch, for its resistance: a drawn cap_array's devices have no schematic names
+Erep_d rep_d 0 vamp 0 1
+Erep_g rep_g 0 az1 0 1
+Erep_s rep_s 0 inn 0 1
+Xrep_az rep_d rep_g rep_s agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
+
 * ngspice's default gmin (1 pS across every junction) would leak pA from INN through the hold and
 * move VAMP's operating point by tens of mV; 1 fS leaves the kit's own junction currents.
 .option gmin=1e-15
 .control
 set num_threads=1
-* Hold INN: set the AZ1 switch's channel conductance (gds at the operating point) near 1/(30 Gohm)
+* Hold INN: set the AZ1 switch's channel conductance (gds at the operating point, on its replica) near 1/(30 Gohm)
 * by bisection of its gate level between 0.3 V and 1.3 V (gds rises with the gate).
 let vlo = 0.3
 let vhi = 1.3
@@ -129,7 +133,7 @@ while k < 16
   let vg = (vlo + vhi)/2
   alter vaz1_src dc = vg
   op
-  let gsw = @m.xcap.xsaz.msky130_fd_pr__nfet_01v8[gds]
+  let gsw = @m.xrep_az.msky130_fd_pr__nfet_01v8[gds]
   let err = log10(gsw*30e9)
   if abs(err) < 0.15
     break
@@ -183,7 +187,6 @@ let t64i = -(1 + i(vprb64))/i(vprb64)
 let t64 = (t64v*t64i - 1)/(t64v + t64i + 2)
 let t64mag = abs(t64)
 let t64ph = 180 + cph(t64)*180/pi
-let ngv = abs({$pv}.vamp64/{$pv}.inn64)
 let tzv = -{$pv}.oaz/{$pv}.vampz
 let tzi = -(1 + i(vprbz))/i(vprbz)
 let tz = (tzv*tzi - 1)/(tzv + tzi + 2)
@@ -204,10 +207,8 @@ meas ac pm find tph when tmag=1 fall=1
 meas ac a0lin find aota at=10
 let ugf64 = 0
 let pm64 = 0
-let ng64 = 0
 meas ac ugf64 when t64mag=1 fall=1
 meas ac pm64 find t64ph when t64mag=1 fall=1
-meas ac ng64 find ngv at=10k
 meas ac rugf when rmag=1 fall=1
 let ugfz = 0
 let pmz = 0
@@ -218,8 +219,8 @@ meas ac pmz find tzph when tzmag=1 fall=1
 meas ac ugfz1 when tz1mag=1 fall=1
 meas ac pmz1 find tz1ph when tz1mag=1 fall=1
 meas ac rpm find rph when rmag=1 fall=1
-if (ugf < 1) | (rugf < 1) | (a0lin < 1) | (ugf64 < 1) | (ng64 < 1) | (ugfz < 1) | (ugfz1 < 1)
-  echo "ERROR: a measure failed (ugf $&ugf, reference ugf $&rugf, a0 $&a0lin, gain-64 ugf $&ugf64, ng $&ng64, az ugf $&ugfz $&ugfz1)"
+if (ugf < 1) | (rugf < 1) | (a0lin < 1) | (ugf64 < 1) | (ugfz < 1) | (ugfz1 < 1)
+  echo "ERROR: a measure failed (ugf $&ugf, reference ugf $&rugf, a0 $&a0lin, gain-64 ugf $&ugf64, az ugf $&ugfz $&ugfz1)"
   quit 1
 end
 let ugfz_mhz = ugfz/1e6
@@ -240,7 +241,6 @@ echo "ugf_gain1_mhz = $&ugf_mhz"
 let ugf64_mhz = ugf64/1e6
 echo "ugf_gain64_mhz = $&ugf64_mhz"
 echo "pm_gain64_deg = $&pm64"
-echo "noise_gain_g64 = $&ng64"
 if (abs(rpm - 51.90) < 0.5) & (abs(rugf/125.12e6 - 1) < 0.01)
   echo "pm_deg = $&pm"
   echo "pm_az_deg = $&pm_az"

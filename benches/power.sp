@@ -3,8 +3,8 @@
 * comparator driving the counter's input (one flip-flop's D, 2 fF): AVDD's and DVDD's currents are
 * averaged over the line and CMP's waveform is kept. Then the counter as kit cells (make
 * counter-cells) runs the same line alone, on the same supplies and timing, its CMP input replaying
-* that waveform (inc/counter_power.inc). Apart, the cells' devices no longer sit at every time step
-* of the analog line: 1600 s became about ... s at tt.
+* that waveform (inc/counter_power.inc). Apart, the cells' 1,900 devices no longer sit at every time
+* step of the analog line, nor the analog line at every step of the cells (design notes).
 * Figures: avdd_power_uw, dvdd_power_uw (comparator's output gate, counter, its loads),
 * column_power_uw, code_cells (the code the cells hold at the end: a check that they converted).
 * Averages are of supply current times the board's voltage over 0 to 12 us; bias_gen and its 1 uA

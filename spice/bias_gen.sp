@@ -3,8 +3,8 @@
 * Contract with the blocks that use these lines (each current source is a whole multiple of a unit):
 *   VBN   unit nfet_01v8 W=2 L=2, source at AGND, carries 1.0 uA
 *   VBP   unit pfet_01v8 W=2 L=2, source at AVDD, carries 1.0 uA
-*   VBNC  gate of NMOS cascodes (nfet_01v8 L=0.5, W=2 a uA): holds a unit sink at V_DS about 0.2 V
-*   VBPC  gate of PMOS cascodes (pfet_01v8 L=0.5, W=2 a uA): holds a unit source at V_SD about 0.2 V
+*   VBNC  gate of NMOS cascodes (nfet_01v8 L=1, W=8 a uA): holds its source at about 0.27 V
+*   VBPC  gate of PMOS cascodes (pfet_01v8 L=2, W=14 a uA): holds a unit source at V_SD about 0.2 V
 * VBP and VBPC are diode voltages below AVDD and are decoupled to AVDD, so that the PMOS sources
 * see their gate move with the supply and their current does not follow supply ripple (design
 * review R10). VBN and VBNC are decoupled to AGND. Nothing here biases itself: with IREF absent
@@ -38,20 +38,25 @@ XCP2 AVDD VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 XCP3 AVDD VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 XCP4 AVDD VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* --- VBNC: one unit PMOS source (1 uA) into a long, narrow nfet diode, 0.42/5: V_GS = 0.885 V at
-*     tt, 0.890 at -20 C, 0.880 at 85 C, against the 0.865/0.899/0.827 V that puts a unit sink
-*     at V_DS = 0.2 V under a 2/0.5 cascode (one-device sweeps at tt): the sink keeps 0.19 to 0.25 V.
+* --- VBNC: one unit PMOS source (1 uA) into an nfet diode at the OTA's NMOS cascode density (8/1 a
+*     uA, its XNC 16/1 at 2 uA) over about 250 kohm of poly: the cascode's source (the fold node)
+*     then sits at I R, 0.25 to 0.29 V from -20 to 85 C (ota_range), where a long narrow diode gave
+*     0.27 to 0.33 V and left the OTA's output 9 mV above its 0.50 V bottom at ss_hot.
 XMP3 VBNC VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMN3 VBNC VBNC AGND AGND sky130_fd_pr__nfet_01v8 w=0.42 l=5 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMN3 VBNC VBNC VNCR AGND sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
+XRN3 VNCR AGND AGND sky130_fd_pr__res_high_po w=0.35 l=260
 * nfet gate capacitor to AGND (V_GS 0.88 V, inverted), 10 x 10 um, about 0.8 pF.
 XCNC AGND VBNC AGND AGND sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
-* --- VBPC: one unit NMOS sink (1 uA) from a pfet diode 0.42/2: V_SG = 1.27 V at tt, 1.31 at
-*     -20 C, 1.22 at 85 C, against the 1.24/1.32/1.14 V that puts a unit source at V_SD = 0.2 V
-*     under a 2/0.5 cascode: the source keeps 0.19 to 0.28 V.
+* --- VBPC: one unit NMOS sink (1 uA) from a pfet diode at the OTA's cascode density (14/2 a uA,
+*     its XPC 28/2 at 2 uA) under about 190 kohm of poly: the cascode's source then sits one
+*     diode drop above VBPC, and the unit source above it keeps V_SD = I R, 0.18 to 0.22 V from
+*     -20 to 85 C (ota_range, vsd at the four corners), where a plain narrow diode gave 0.19 to
+*     0.28 V and cost the OTA's output 8 mV of its top at ss_hot.
 XMN4 VBPC VBN AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMP4 VBPC VBPC AVDD AVDD sky130_fd_pr__pfet_01v8 w=0.42 l=2 ad=0.12 as=0.12 pd=1.42 ps=1.42
-* pfet gate capacitor to AVDD (V_SG 1.27 V), 10 x 10 um, about 0.85 pF.
+XMP4 VBPC VBPC VPCR AVDD sky130_fd_pr__pfet_01v8 w=14 l=2 ad=4.06 as=4.06 pd=28.58 ps=28.58
+XRP4 AVDD VPCR AGND sky130_fd_pr__res_high_po w=0.35 l=190
+* pfet gate capacitor to AVDD, 10 x 10 um, about 0.85 pF.
 XCPC AVDD VBPC AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * Wiring estimate: each bias line runs about 100 um along the column on metal 2 (about 10 fF),

@@ -1,13 +1,20 @@
 * Counter cells alone on the line's timing, CMP replayed
 * Appended by the power bench to its run's model header; @ROOT@ and @PDK_ROOT@ are filled in.
-.option reltol=1e-3
-.include @ROOT@/benches/inc/supplies.inc
+* reltol 1e-2: the cells' DVDD current over the line moves 0.3% from 1e-3, for a third of the steps
+.option reltol=1e-2
+* DVDD through the package's and the grid's resistance and the chip's decoupling (inc/supplies.inc),
+* without the bond wires' 2 nH: their ring at 0.5 GHz sets a step a tenth of a ns all line long
+Vdvdd_brd dvdd_brd 0 dc {dvdd}
+Rdvdd dvdd_brd dvdd 1.3
+Cdvdd_chip dvdd dvdd_dc 50p
+Rdvdd_dc dvdd_dc dgnd 2
+Rdgnd dgnd 0 1.3
 .include @ROOT@/benches/inc/line_timing.inc
 .include @PDK_ROOT@/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 .include @ROOT@/build/counter/col_counter_cells.spice
 * CMP as the column's comparator gave it, through its output gate's resistance
 acmp %v([cmpw]) cmpwave
-.model cmpwave filesource (file="cmp_wave.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
+.model cmpwave filesource (file="cmp_edges.txt" amploffset=[0] amplscale=[1] timeoffset=0 timescale=1 timerelative=false amplstep=false)
 Rcmp cmpw cmp 1k
 Xcnt clk rst_n cmp up en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 dvdd dgnd col_counter_cells
 * next stage's inputs, one kit inverter a bit
