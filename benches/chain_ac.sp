@@ -11,9 +11,10 @@
 * AZ1 switch (AZ1 at az1_hold), X and Y by the comparator's auto-zero switches (their gate node AZI
 * at az2_hold, stage 2 released with AZS at 0 V), col_bias's held gates by its sampling switch (SMP
 * at smp_hold). Each level is found by bisection over operating points so that the switch's
-* resistance is FD and X 300 Gohm, INN 30 Gohm, col_bias's gates 10 Gohm. Their poles: FD 140 Hz,
-* X 9 Hz, INN 0.27 kHz (across the feedback unit: 1 / (2 pi R Cu)), col_bias's gates 5 Hz; the CDS
-* weighting there is at most 3.5e-5. The second pass changes each resistance tenfold, each in the
+* resistance is FD 300 Gohm, X 100 Gohm, INN 30 Gohm, col_bias's gates 10 Gohm. Their poles: FD
+* 140 Hz, X 26 Hz, INN 0.27 kHz (across the feedback unit: 1 / (2 pi R Cu)), col_bias's gates 5 Hz;
+* the CDS weighting there is at most 3.5e-5. (X at 300 Gohm let its leakage at 85 C offset the
+* comparator's first stage by some 30 mV, which moved the rejection by 2.6 % against 30 Gohm.) The second pass changes each resistance tenfold, each in the
 * direction its node can bear: FD's up (its 0.3 pA of junction leakage at 85 C then sets it about
 * 0.1 V below VRST, which the follower stays linear over), INN's, X's and the gates' down (at 85 C
 * their leakage, about 3 pA on INN, would pull INN or X off their levels at ten times the
@@ -92,11 +93,16 @@ Rsmp smp_src smp 2k
 * A gate level that holds a node weakly sits near a logic threshold, so the controls that the
 * blocks derive from these pins would hang between their rails and carry supply ripple with
 * gain. They are set here as they stand during the ramps: cap_array's AZ1B (its dummy switch's
-* gate) at AVDD; the comparator's AZ2 pin at 0 V with stage 2 released (AZS at 0 V); its switch
-* gate AZI, the buffered AZ2, takes the holding level.
+* gate) at AVDD, its load select LB at 0 V and LN at AVDD; the comparator's AZ2 pin at 0 V, AZI's
+* inverted copy AZIB at AVDD (at the holding level its inverter would conduct from AVDD and carry
+* the ripple, 4 dB of rejection at tt) and stage 2 released (AZS at 0 V); its switch gate AZI, the
+* buffered AZ2, takes the holding level.
 Vaz1b xamp.xcap.az1b avdd dc 0
+Vlb xamp.xcap.lb 0 dc 0
+Vln xamp.xcap.ln avdd dc 0
 Vaz2_pin az2 0 dc 0
 Vaz2_hold xcmp.azi 0 dc {az2_hold}
+Vazib xcmp.azib avdd dc 0
 Vaz2_release xcmp.azs 0 dc 0
 * replicas of the reset switch (FD) and the AZ1 switch (INN), for their resistance
 Erd_d rd_d 0 xpix.fda 0 1
@@ -155,7 +161,7 @@ foreach mult 1 2
     else
       set hi_az1 = $m_az1
     end
-    if 1 / @m.xcmp.xsx.msky130_fd_pr__nfet_01v8[gds] > 300e9 * $down
+    if 1 / @m.xcmp.xsx.msky130_fd_pr__nfet_01v8[gds] > 100e9 * $down
       set lo_az2 = $m_az2
     else
       set hi_az2 = $m_az2

@@ -24,8 +24,8 @@
 .include inc/counter_cosim.inc
 
 * Photodiode of pixel A: 200 e- in line 2, 20 e- in line 3
-Xpd2 pda xpix.fda agnd photodiode n_e=200 t_on=29.25u t_off=29.40u t_edge=5n
-Xpd3 pda xpix.fda agnd photodiode n_e=20 t_on=41.25u t_off=41.40u t_edge=5n
+Xpd2 pda xpix.fda agnd photodiode n_e=200 t_line=24u
+Xpd3 pda xpix.fda agnd photodiode n_e=20 t_line=36u
 
 * Counter
 Xcnt clk rst_n cmp up en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 code counter_cosim
@@ -35,7 +35,7 @@ Xpixc colc pdac pdbc txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
 Xcbc colc vbp vbpc smp avdd agnd col_bias
 Xloadc colc vrsoff vtxoff vrstoff vrst vpd agnd column_load
 XCinc colc agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
-Xpdc pdac xpixc.fda agnd photodiode n_e=200 t_on=29.25u t_off=29.40u t_edge=5n
+Xpdc pdac xpixc.fda agnd photodiode n_e=200 t_line=24u
 Rpdbc vpd pdbc 1meg
 
 * Fixture g: amplifier and comparator, VIN through 40 kohm and 2.5 pF (the column line);

@@ -44,7 +44,7 @@ Xrsoff avdd vrsoff agnd rsoff_filter
 XCin col agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 
 * ---- the photodiodes: A delivers npkt electrons in its window inside TX's high time; B stays dark
-Xpda pda xpix.fda agnd photodiode n_e={npkt} t_on=5.65u t_off=5.80u t_edge=5n
+Xpda pda xpix.fda agnd photodiode n_e={npkt} t_on=5.65u t_off=5.80u tx_on=5.6u tx_off=5.9u
 Rpdb vpd pdb 1meg
 
 * ---- bench levels, each through a source impedance

@@ -17,7 +17,7 @@
 .include inc/column.inc
 
 * Photodiode and the counter's input
-Xpd pda xpix.fda agnd photodiode n_e=200 t_on=5.25u t_off=5.40u t_edge=5n
+Xpd pda xpix.fda agnd photodiode n_e=200
 Ccmp cmp dgnd 2f
 
 .control

@@ -1,3 +1,7 @@
+# Aldlume design notes
+
+Each design failure met on the way, with its cause and its fix, by block. Figures name the bench
+that made them and whether it ran on the schematic or on an extracted layout.
 
 ## pixel_pair, col_bias and the follower sizing
 
@@ -20,6 +24,42 @@
   three junctions (0.26 pA, about 3.5 counts) and the FD junctions' leakage at 85 C (0.5 pA).
   Fix: FD drawn as one diffusion shared by TX and RST (half the area), gmin 1 fS in the bench;
   pedestal 3.8 to 4.9 counts.
+
+- The follower's 1/f noise read 1.377 e- on the read_noise bench at tt where model/sf_sizing.py
+  predicted 0.63 e- (design review V3). Cause: the script counted only (1 - A) of the follower's
+  gate capacitance in the sense node's C_T, as the signal sees it; but the follower's own noise
+  moves its source with its gate, so referred to FD it sees all of it (the derivation below), as
+  equation 1 of the reference's Section III has it. It also assumed a 500 kHz chain and the card's
+  flicker constant. Fix: C_T is the whole sense-node capacitance; K(W, L) and its slope come from
+  one-device .noise runs of the kit's pfet_01v8 at 2 uA; alpha_CDS is taken over the chain's own
+  transfer when the read_noise bench compares (row sf_sizing, 15 % at tt). The sweep then found
+  that in this kit K grows fourfold from L = 0.18 to 1 um, so the least 1/f noise within the
+  headroom and CG bounds sits at the shortest gates: the follower went from 2/0.5 to 1.5/0.18 um
+  (the smallest gate within 5 % of the least noise), its FD capacitor from 1/1.0 to 1/0.85 um.
+  Read noise at tt went from 2.86 to 2.22 e- on the schematic (read_noise), 1.97 e- with the drawn
+  pair and OTA; the follower's thermal share fell with C_T as well (1.49 to 0.97 e-).
+- Derivation. With the follower's noise v_n in series with its gate, the source moves by
+  A (v_FD + v_n). With FD floating, charge balance on FD gives
+  (C_p + C_gd) v_FD + C_gsb (v_FD - A (v_FD + v_n)) = 0, so the output is
+  A v_n (C_p + C_gd + C_gsb) / C_eff with C_eff = C_p + C_gd + (1 - A) C_gsb, while a charge q gives
+  A q / C_eff. The input-referred charge is therefore v_n (C_p + C_gd + C_gsb): the whole C_T.
+- The drawn pair's FD held about 0.45 fF more than the schematic assumed (FD wiring 0.69 fF
+  against the 0.4 fF estimate, and 0.2 fF of the transfer gate's drawn source diffusion, which the
+  bench's photodiode model ties to FD after the transfer): extracted CG 34.7 to 37.0 uV/e-, below
+  35 at ff_hot. Fix: FD capacitor W 1 to 0.8 um; CG 39.0 to 41.2 uV/e- extracted (pixel_cg).
+- The first floorplan of the pair ran FD up a metal1 strap past the capacitor row and under the
+  AGND metal2 line: 1.14 fF of FD wiring, CG 32 to 34 uV/e-. Fix: the follower's gate poly runs
+  straight into the FD capacitor's gate, FD is local interconnect only, AGND moved off it (0.69 fF).
+- Generator cells that share a diffusion must overlap exactly, at the generator's 0.29 um contact
+  pitch; a wider gap leaves the two cells' contacts partly overlapping, which Magic refuses. Gate
+  pads go on opposite sides, or further out with gate_to_polycont, to clear the next gate's poly.
+- gencell run in a folder that holds an older pixel_pair.mag edits the saved instances instead of
+  placing new ones: the script deletes the folder's .mag files first.
+- Magic extracts the n-well to the substrate only as area capacitance (120 aF/um^2, 0.88 fF for
+  the drawn 7.36 um^2 well), where the kit's pd2nw junction gives 5.4 fF at 0.9 V; LVS cannot match
+  a pd2nw in the schematic either. Fix: the pair's schematic has no well diode; the column load on
+  the benches carries the junctions of all 240 pairs' drawn wells (inc/column_load.inc), which
+  counts the 0.88 fF a pair twice (about 0.2 pF of the column line's 4 pF).
 
 ## comparator, col_counter and the d_cosim link
 
@@ -88,6 +128,37 @@
 - gain_mismatch drifted 0.15 to 0.5 mV over the read with ngspice's 1 pS gmin across INN's
   junctions. Fix: gmin 1 fS in the deck; the kit's junction leakage stays (S1 about half of it).
 
+- The auto-zero loop (AZ1 closed, the OTA in unity feedback) had 59.75 to 63.2 deg on the
+  schematic (design review V1), and no bench measured it. Cause: with AZ1 closed INN's 1.3 pF
+  hangs on OUT through the AZ1 switch, so the loop crosses near gm / (C_OUT + C_INN) with the
+  OTA's own mirror pole close by; the 145 fF gain-1 load was off at gain 64. Fix: cap_array grounds
+  CG1 while AZ1 is high at either gain (LB = NAND(G64, AZ1B), LN = NOR(LB, AZ1): break before make
+  both ways), and CG1 grew to 459 fF, since C_INN dominates and 145 fF bought only 62.2 to 64.9 deg:
+  66.4 to 69.2 deg on the schematic, 66.6 to 69.1 deg with the drawn OTA (ota_stb, pm_az_deg). The
+  AZ1 step at gain 64 fell with it, 11.1 to 5.9 mV at ff_hot (channel, az1_step_mv).
+- ota_stb took 4.5 minutes a corner under signoff, 10 s by hand. Cause: signoff's start-up file
+  sets ngspice's HSPICE compatibility (ngbehavior=hsa), under which every point of the output-range
+  DC sweeps fell back to gmin stepping inside the deck's comparators. Fix: the output range is the
+  bench ota_range, an open-loop OTA alone (2 s); ota_stb takes 6 s.
+- Drawn, the OTA's A0 fell 1.9 dB (69.9 dB at ff_hot, budget 70). Cause: the kit's models are
+  binned by finger width (edges at 3, 5 and 7 um); 4 x 4/1 NMOS cascode fingers do not behave as one
+  16/1. Fix: 2 x 8/1, in 16/1's bin: 71.2 to 73.9 dB. The pair keeps 5 um fingers (ABBA with
+  dummies), 0.6 dB and 2.7 % of gm below one 20/1.
+- Drawn, the OTA's output metal3 ran 0.77 um from the MIM's bottom plate (rule 1.2 um to the plate,
+  1.34 um to the cap). Fix: the MIM moved out and OUT lands on metal4 through a via3.
+- ota_stb's open-loop noise gain |vamp/inn| read 70.4 to 72.2 extracted (above R6's 70) while the
+  closed-loop noise gain is 64.9 (read_noise, the row). Cause: with the loop opened by the probe
+  source OUT swings about 1 V and VAMP does not, and the extraction's 1.4 fF from X2's gate to its
+  drain F2, which follows OUT, adds a term the closed loop does not have. Fix: ota_stb no longer
+  prints it; the row stays on the closed-loop figure.
+- The OTA's output top at ss_hot was 1.2529 V on the schematic and 1.2514 V with the drawn OTA
+  (row ota_top, 1.25), its bottom 0.4906 V (0.50). Cause: bias_gen's cascode lines came from narrow
+  diodes in strong inversion, whose drop moves with temperature unlike the cascodes' (weak
+  inversion), so the unit sources kept 0.19 V cold and 0.28 V hot, and the fold nodes 0.27 to
+  0.33 V. Fix: each cascode line is a diode at its cascode's own current density over a poly
+  resistor, so the source or fold node sits at I R: sources 0.18 to 0.21 V, fold nodes 0.25 to 0.29
+  V over the corners; top 1.2586 V and bottom 0.4765 V at ss_hot (ota_range, OTA drawn).
+
 ## bias_gen, col_bias's sampled gates, the column benches
 
 - Supply rejection 31.6 dB at tt (limit 34; psrr bench, first run). Causes, found by replacing
@@ -126,6 +197,32 @@
   tt), which leaves out the comparator's two input capacitors, whose ratio weighs VAMP against the
   ramp in every conversion. Fix: the ramp steps with the column and the deck reads the ramp step
   that returns the summing node to its auto-zero level: 0.255% over the same 30 samples.
+
+- noise_hold missed at 85 C (41 % at ss_hot, design review R5). Cause: the second pass raised
+  every holding resistance tenfold, and at 85 C INN's and X's junction leakage (about 3 pA on INN)
+  is more than a weakly conducting switch passes at that resistance, so INN or X left its level and
+  the chain railed. Lowering them instead moved the figure 3.3 % through the gain's reference
+  frequency, 10 kHz, which INN's hold pole then reached. Fix: INN held at 30 Gohm in the first pass
+  (its pole 0.27 kHz, CDS weighting 3.5e-5), each resistance changed tenfold in the direction its
+  node can bear (FD up; INN, X and col_bias's gates down), and the gain read at 30 kHz: 0.12 to
+  1.4 % over the corners, psrr_hold 0.28 to 1.28 %.
+- Drawn blocks' devices come out of extraction as X0, X1, ...: the holding bisections probed the
+  reset and AZ1 switches by name. Fix: each is read on a replica, the same kit device with its
+  terminals copied from the circuit's nodes by ideal sensing sources; the follower's share for
+  sf_sizing is found in the run's netlist as the pfet with its gate on FDA.
+- The channel bench's first line was not settled (COL at 2.4 us of four lines 1.0794, 1.0455,
+  1.0507, 1.0513 V at ss_hot, design review V2), and its 20 e- line was judged in whole counts.
+  Fix: a settling line first; every conversion is also read from CMP's falling edge against its
+  window's first clock edge (fine codes), the 20 e- line is judged on them within 3 % of P / 10,
+  and fine_check_counts holds each line's fine code within 1.5 counts of the counter's.
+- power took 1600 s of a 1783 s sign-off. Causes: the counter's 96 kit cells made each time point
+  of the analog line about 25 times dearer; the column clock, a 100 MHz pulse gated by a product,
+  set breakpoints all line long; and the bond wires' 2 nH with the chip's 50 pF ring at 0.5 GHz,
+  which each clock edge excites. Fix: one deck, two circuits: the column's line first (its CMP
+  waveform kept), then the cells alone replaying it, on DVDD through the package's and grid's
+  resistance and the decoupling without the 2 nH, at reltol 1e-2; the clock is a train of 64 and
+  256 pulses in each line's windows only (inc/line_timing.inc). The channel bench gained from the
+  clock too (3 lines in 193 s before, 4 lines in 142 s after, tt).
 
 ## col_amp: recovery after the transfer pulse
 
