@@ -29,6 +29,9 @@
 .include inc/bias.inc
 .include inc/amp_vref.inc
 .include ../spice/col_amp.sp
+.include ../spice/ota.sp
+.include ../spice/comparator.sp
+.include ../spice/bias_gen.sp
 
 XAMP vin vamp vref az1 g64 vbp vbpc vbn vbnc avdd agnd col_amp
 

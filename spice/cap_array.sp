@@ -12,7 +12,7 @@
 * Gain 64 (G64 high): feedback Cu alone; the 63 switched units have both plates on VREF (S2, S4)
 * and reach INN only through S1's off capacitance (a few fF), so they do not load INN to AC ground
 * (design review R6): noise gain (64 Cu + Cu + C_INN) / Cu, with C_INN the OTA's input (about 62 fF)
-* plus S1, SAZ, SAZD and the wiring below, about 80 fF in all: 68.2 to 69.6 over the four corners
+* plus S1, SAZ, SAZD and the wiring, about 80 fF in all: 68.2 to 69.6 over the four corners
 * (ota_stb bench, from its broken loop at 10 kHz), 64.8 to 65.0 in the closed loop (read_noise
 * bench, the row), against 70 allowed (schematic).
 * Gain 1 (G64 low): S1 and S3 put the 63 units in parallel with the fixed one: 64 Cu / 64 Cu,
@@ -103,20 +103,6 @@ XS4 B G64D VREF AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.
 XCG1 NL OUT sky130_fd_pr__cap_mim_m3_1 w=15 l=15
 XSG1 NL LB AGND AGND sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XSN NL LN OUT AGND sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.12 as=0.12 pd=1.42 ps=1.42
-
-* --- Wiring and bottom-plate estimates (schematic only; the drawn array replaces them).
-* INN: about 300 um of metal 4 over the array to the top plates (about 15 fF).
-* VIN, B: 64 (63) metal-3 bottom plates of about 3.6 x 3.6 um, 12.4 aF/um^2 and 41 aF/um to the
-* substrate (Magic's sky130A values), 0.75 fF each, plus their wiring: about 50 fF each.
-* OUT: two bottom plates (Cu and CG1) and about 200 um of metal 2 to the OTA and the comparator
-* (about 12 fF). NL: a few um of metal 1 between CG1 and SG1 (about 1 fF).
-* A: metal 4 among the switched units' top plates (about 10 fF).
-CWINN INN AGND 15f
-CWVIN VIN AGND 50f
-CWB B AGND 50f
-CWOUT OUT AGND 12f
-CWNL NL AGND 1f
-CWA A AGND 10f
 
 * Input array: 64 units, bottom plate (c1, metal 3) on VIN, top plate (c0, capm) on INN.
 XCI0 INN VIN sky130_fd_pr__cap_mim_m3_1 w=3 l=3
