@@ -52,7 +52,7 @@
 
 * ---- the IP
 Xpix col pda pdb txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
-Xcb col vbp vbpc smp avdd agnd col_bias
+Xcb col vbp vbpc smp cut avdd agnd col_bias
 Xamp col vamp vref az1 g64 vbp vbpc vbn vbnc avdd agnd col_amp
 Xcmp vamp ramp az2 cmp vbp vbn avdd agnd dvdd dgnd comparator
 * the comparator's output drives the counter's synchroniser input, one kit flip-flop's D (about 2 fF)
@@ -90,6 +90,7 @@ Vaz1_src az1_src 0 dc {az1_hold}
 Raz1 az1_src az1 2k
 Vsmp_src smp_src 0 dc {smp_hold}
 Rsmp smp_src smp 2k
+Vcut_src cut 0 dc 0
 * A gate level that holds a node weakly sits near a logic threshold, so the controls that the
 * blocks derive from these pins would hang between their rails and carry supply ripple with
 * gain. They are set here as they stand during the ramps: cap_array's AZ1B (its dummy switch's

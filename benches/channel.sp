@@ -13,7 +13,9 @@
 * count: code_error_20e_pct = |(fine_20 - fine_dark) - P / 10| / (P / 10) x 100; fine_check_counts,
 * the largest gap between a line's fine code and the counter's, shows the reads right.
 * Also printed (design review): code_dark (R4, R9, R11), col_drift_counts (R3), az1_step_mv (R4),
-* vamp_max_200_v (R8), gain64 and gain1 (second review, case 1).
+* vamp_max_200_v (R8: VAMP's highest from the 200 e- line's signal ramp on, the range the converted
+* signal needs; the amplifier's excursion after TX is the amp_recovery case's), gain64 and gain1
+* (second review, case 1).
 
 .param vdd=1.8 dvdd=1.8
 * gmin 1 pS would add about 3 counts of false dark pedestal through FD's junctions
@@ -32,7 +34,7 @@ Xcnt clk rst_n cmp up en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 code counter_cosim
 
 * Fixture cg: the next column's pixel on the same row lines, 0 e- in line 1, 200 e- in line 2
 Xpixc colc pdac pdbc txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
-Xcbc colc vbp vbpc smp avdd agnd col_bias
+Xcbc colc vbp vbpc smp cut avdd agnd col_bias
 Xloadc colc vrsoff vtxoff vrstoff vrst vpd agnd column_load
 XCinc colc agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 Xpdc pdac xpixc.fda agnd photodiode n_e=200 t_line=24u
@@ -84,7 +86,7 @@ meas tran v2b find v(ving) at=31.85u
 meas tran col_az1 find v(col) at=14.4u
 meas tran vamp_az1a find v(vamp) at=14.39u
 meas tran vamp_az1b find v(vamp) at=15.39u
-meas tran vamp_max_200_v max v(vamp) from=24u to=36u
+meas tran vamp_max_200_v max v(vamp) from=31.85u to=36u
 if length(code_dark) = 0 or length(code_200) = 0 or length(code_20) = 0
   set ok = 0
 end

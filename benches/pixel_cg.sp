@@ -35,7 +35,7 @@
 
 * ---- the IP on the column line
 Xpix col pda pdb txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
-Xcb col vbp vbpc smp avdd agnd col_bias
+Xcb col vbp vbpc smp cut avdd agnd col_bias
 Xload col vrsoff vtxoff vrstoff vrst vpd agnd column_load
 Xrsoff avdd vrsoff agnd rsoff_filter
 
@@ -44,7 +44,7 @@ Xrsoff avdd vrsoff agnd rsoff_filter
 XCin col agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 
 * ---- the photodiodes: A delivers npkt electrons in its window inside TX's high time; B stays dark
-Xpda pda xpix.fda agnd photodiode n_e={npkt} t_on=5.65u t_off=5.80u tx_on=5.6u tx_off=5.9u
+Xpda pda xpix.fda agnd photodiode n_e={npkt} t_on=5.62u t_off=5.68u tx_on=5.6u tx_off=5.7u
 Rpdb vpd pdb 1meg
 
 * ---- bench levels, each through a source impedance
@@ -66,10 +66,13 @@ Vrst_src rst_src 0 pwl(0 {vdd} 0.39u {vdd} 0.4u {rst_lo})
 Rrst rst_src rsta 5k
 Vrstb_src rstb_src 0 dc {rst_lo}
 Rrstb rstb_src rstb 5k
-Vtx_src tx_src 0 pwl(0 {tx_lo} 5.6u {tx_lo} 5.61u {vdd} 5.89u {vdd} 5.9u {tx_lo})
+Vtx_src tx_src 0 pwl(0 {tx_lo} 5.6u {tx_lo} 5.61u {vdd} 5.69u {vdd} 5.7u {tx_lo})
 * col_bias samples VBP from 0 to 1.9 us of the line, as in the column
 Vsmp_src smp_src 0 pwl(0 {vdd} 1.9u {vdd} 1.905u 0)
 Rsmp smp_src smp 2k
+* col_bias's cut around TX, as in the column
+Vcut_src cut_src 0 pwl(0 0 5.575u 0 5.58u {vdd} 5.72u {vdd} 5.725u 0)
+Rcut cut_src cut 2k
 Rtx tx_src txa 5k
 Vtxb_src txb_src 0 dc {tx_lo}
 Rtxb txb_src txb 5k
@@ -119,7 +122,7 @@ meas tran col2b find v(col) at=7.9u
 meas tran fd2a find v(xpix.fda) at=5.5u
 meas tran fd2b find v(xpix.fda) at=7.9u
 * settling: COL's distance to its final value falls to 1/e of what it was just after TX fell
-meas tran colx find v(col) at=5.92u
+meas tran colx find v(col) at=5.72u
 if length(col2a) = 0 or length(col2b) = 0 or length(fd2a) = 0 or length(fd2b) = 0
   set ok = 0
 end
@@ -128,7 +131,7 @@ if length(colx) = 0
 end
 let vtau = col2b + (colx - col2b) * exp(-1)
 set vtau = $&vtau
-meas tran ttau when v(col)=$vtau fall=1 from=5.92u
+meas tran ttau when v(col)=$vtau cross=1 from=5.72u
 if length(ttau) = 0
   set ok = 0
 end
@@ -137,7 +140,7 @@ let dfd2 = fd2b - fd2a
 let cg = ($dcol0 - dcol2) / 200 * 1e6
 let gain = (dcol2 - $dcol0) / (dfd2 - $dfd0)
 let ped_uv = $dcol0 * 1e6
-let tau = (ttau - 5.92u) * 1e6
+let tau = (ttau - 5.72u) * 1e6
 
 if $ok = 1
   echo "cg_uv_per_e = $&cg"

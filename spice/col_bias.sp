@@ -1,5 +1,5 @@
 * Column bias: the followers' PMOS current source, gates sampled once a line
-.subckt col_bias COL VBP VBPC SMP AVDD AGND
+.subckt col_bias COL VBP VBPC SMP CUT AVDD AGND
 
 * sampling switch
 * minimum nfet, 1.15 V of drive at VBP's level; its charge settles on COL before AZ1 opens
@@ -13,7 +13,11 @@ XCF3 AVDD VBPL AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.5
 XCF4 AVDD VBPL AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * current source, 2 uA
-* two contract units; no cascode: 0.4 V across it at ss_cold before the follower's re-size (R1)
-XMB1 COL VBPL AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMB2 COL VBPL AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* two contract units
+XMB1 CBD VBPL AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMB2 CBD VBPL AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* cut switch, open while CUT is high (around TX)
+* TX holds the follower off; cut, the source cannot slew the line up (design notes)
+XSC COL CUT CBD AVDD sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends col_bias

@@ -18,7 +18,7 @@
 
 * ---- the IP
 Xpix col pda pdb txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
-Xcb col vbp vbpc smp avdd agnd col_bias
+Xcb col vbp vbpc smp cut avdd agnd col_bias
 Xamp col vamp vref az1 g64 vbp vbpc vbn vbnc avdd agnd col_amp
 Xcmp vamp ramp az2 cmp vbp vbn avdd agnd dvdd dgnd comparator
 

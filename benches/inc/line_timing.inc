@@ -10,7 +10,8 @@
 *   4.35-4.40     RAMP steps 45 mV (15 counts) above its auto-zero level, then falls at 0.3 V/us
 *   4.401-5.041   reset count window: en high, up low, 64 clocks (rising edges 4.405 ... 5.035)
 *   5.04-5.09     RAMP back to its auto-zero level
-*   5.20-5.50     TX high (transfer)
+*   5.18-5.32     CUT high: col_bias's current source cut off from the column line
+*   5.20-5.30     TX high (transfer; 0.1 us, not the plan's 0.3 us: see the design notes, channel)
 *   7.00-11.90    up high
 *   7.85-7.90     RAMP steps 45 mV above its auto-zero level, then falls
 *   7.901-10.461  signal count window: 256 clocks (rising edges 7.905 ... 10.455)
@@ -28,12 +29,14 @@ Vrs_src rs_src 0 pwl(0 {rs_on} 11.9u {rs_on} 11.92u {vdd} 11.98u {vdd} 12u {rs_o
 Rrs_drv rs_src rsa_n 5k
 Vrst_src rst_src 0 pwl(0 {rst_lo} 0.1u {rst_lo} 0.11u {rst_hi} 0.39u {rst_hi} 0.4u {rst_lo} 12u {rst_lo}) r=0
 Rrst_drv rst_src rsta 5k
-Vtx_src tx_src 0 pwl(0 {tx_lo} 5.2u {tx_lo} 5.21u {tx_hi} 5.45u {tx_hi} 5.5u {tx_lo} 12u {tx_lo}) r=0
+Vtx_src tx_src 0 pwl(0 {tx_lo} 5.2u {tx_lo} 5.21u {tx_hi} 5.29u {tx_hi} 5.3u {tx_lo} 12u {tx_lo}) r=0
 Rtx_drv tx_src txa 5k
 
-* Column controls (AVDD domain): col_bias's sampling, the amplifier's and the comparator's auto-zero.
+* Column controls (AVDD domain): col_bias's sampling and cut, the amplifier's and the comparator's auto-zero.
 Vsmp_src smp_src 0 pwl(0 {vdd} 1.9u {vdd} 1.905u 0 11.995u 0 12u {vdd}) r=0
 Rsmp_drv smp_src smp 2k
+Vcut_src cut_src 0 pwl(0 0 5.175u 0 5.18u {vdd} 5.32u {vdd} 5.325u 0 12u 0) r=0
+Rcut_drv cut_src cut 2k
 Vaz1_src az1_src 0 pwl(0 {vdd} 2.4u {vdd} 2.405u 0 11.995u 0 12u {vdd}) r=0
 Raz1_drv az1_src az1 2k
 Vaz2_src az2_src 0 pwl(0 {vdd} 3.4u {vdd} 3.405u 0 11.995u 0 12u {vdd}) r=0

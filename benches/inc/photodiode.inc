@@ -16,7 +16,7 @@
 * Ports: PD (TX's source), FD (the sense node), AGND.
 * Parameters: n_e, t_line (start of the packet's line), t_on, t_off, t_edge (packet window within
 * the line), tx_on, tx_off (TX high within each line), period (the line).
-.subckt photodiode PD FD AGND n_e=0 t_line=0 t_on=5.25u t_off=5.40u t_edge=5n tx_on=5.2u tx_off=5.5u period=12u
+.subckt photodiode PD FD AGND n_e=0 t_line=0 t_on=5.22u t_off=5.28u t_edge=5n tx_on=5.2u tx_off=5.3u period=12u
 .param i_pkt={n_e*1.602176634e-19/(t_off-t_on-t_edge)}
 Ipkt PD AGND pwl(0 0 {t_line+t_on} 0 {t_line+t_on+t_edge} {i_pkt} {t_line+t_off-t_edge} {i_pkt} {t_line+t_off} 0)
 Cpd PD AGND 10a

@@ -45,7 +45,7 @@ SIGNOFF OPEN.
 | VREF | 0.55 V, the amplifier's reference, from a buffer of 500 ohm or less with 10 pF at the column |
 | VRST | 0.12 V (0.10 to 0.15); TX, RST and the row select's on level -0.3 V |
 | Row-select off level | the chip's own rail for the 478 off row-select gates of a column, at or near AVDD in DC, with AVDD's ripple at 1 MHz attenuated by **at least 30 dB** (the benches use two RC sections, about 56 dB). Supply rejection at tt (psrr bench, pixel drawn): 48.9 dB with a quiet rail, 40.9 dB at 30 dB of attenuation, 32.3 dB at 20 dB (below the 34 dB limit), 12.9 dB with the gates on AVDD itself. This rail is the chip's, not the IP's. |
-| Line timing | 12 us a line (benches/inc/line_timing.inc): RS, RST 0.1 to 0.4 us, SMP to 1.9 us, AZ1 to 2.4 us, AZ2 to 3.4 us, reset ramp 4.4 to 5.04 us (64 counts), TX 5.2 to 5.5 us, signal ramp 7.9 to 10.46 us (256 counts); the column clock (100 MHz) runs only in the two ramps |
+| Line timing | 12 us a line (benches/inc/line_timing.inc): RS, RST 0.1 to 0.4 us, SMP to 1.9 us, AZ1 to 2.4 us, AZ2 to 3.4 us, reset ramp 4.4 to 5.04 us (64 counts), TX 5.2 to 5.3 us (the plan had 5.5: see the design notes), signal ramp 7.9 to 10.46 us (256 counts); the column clock (100 MHz) runs only in the two ramps |
 | RAMP | 3 mV a count, 45 mV above its auto-zero level at each ramp's start, from a buffer of 1 kohm or less |
 
 ## Two commands

@@ -223,6 +223,19 @@ that made them and whether it ran on the schematic or on an extracted layout.
   resistance and the decoupling without the 2 nH, at reltol 1e-2; the clock is a train of 64 and
   256 pulses in each line's windows only (inc/line_timing.inc). The channel bench gained from the
   clock too (3 lines in 193 s before, 4 lines in 142 s after, tt).
+- At 85 C the 20 e- line read 0.8 count high (4.4 to 4.8 %, row conversion_20e at 3 %) once the
+  pair and the OTA were drawn. Causes, each found by a copy of the channel deck at ss_hot with one
+  thing changed: (1) the photodiode model tied PD to FD all line, so the drawn transfer gate's
+  source diffusion added its junction leakage to FD's dark current (6.3 % at ff_hot before, 4.5 %
+  after the fix below); (2) while TX is high it holds FD 0.3 V up, the follower is off, and
+  col_bias slews the column line up at 0.5 V/us, 0.14 V in the plan's 0.3 us pulse; the
+  unselected pairs' source nodes, coupled to the line through their junctions in the n-well,
+  follow it and at 85 C drift back over microseconds, which leaves the line a tail (0.19 mV/us at
+  the crossings) that the 20 e- crossing, 0.17 us after the dark one, reads as 0.5 count. Without
+  the 239 unselected pairs the error was 1.6 %; with TX high at 1.2 V, 3.9 %; with col_bias cut
+  off during TX, 2.2 %; with a 0.1 us TX pulse, 2.4 %. Fix: the photodiode model keeps PD on an
+  ideal copy of FD's potential while TX is off (a pinned diode keeps its dark current until the
+  transfer), and TX is high for 0.1 us (5.2 to 5.3 us of the line) in place of 0.3 us.
 
 ## col_amp: recovery after the transfer pulse
 
