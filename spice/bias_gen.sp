@@ -39,12 +39,13 @@ XCP3 AVDD VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58
 XCP4 AVDD VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 
 * --- VBNC: one unit PMOS source (1 uA) into an nfet diode at the OTA's NMOS cascode density (8/1 a
-*     uA, its XNC 16/1 at 2 uA) over about 250 kohm of poly: the cascode's source (the fold node)
-*     then sits at I R, 0.25 to 0.29 V from -20 to 85 C (ota_range), where a long narrow diode gave
-*     0.27 to 0.33 V and left the OTA's output 9 mV above its 0.50 V bottom at ss_hot.
+*     uA, its XNC 16/1 at 2 uA) over about 270 kohm of poly: the cascode's source (the fold node)
+*     then sits near I R at every temperature, where a long narrow diode let it move with the
+*     diode's own drop. 260 um of poly gave the OTA's output 24 mV below its 0.50 V bottom at ss_hot
+*     but A0 68 dB at ff_hot (its sinks nearer triode); 280 um keeps A0 at 70 dB and 15 mV.
 XMP3 VBNC VBP AVDD AVDD sky130_fd_pr__pfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMN3 VBNC VBNC VNCR AGND sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
-XRN3 VNCR AGND AGND sky130_fd_pr__res_high_po w=0.35 l=260
+XRN3 VNCR AGND AGND sky130_fd_pr__res_high_po w=0.35 l=280
 * nfet gate capacitor to AGND (V_GS 0.88 V, inverted), 10 x 10 um, about 0.8 pF.
 XCNC AGND VBNC AGND AGND sky130_fd_pr__nfet_01v8 w=10 l=10 ad=2.9 as=2.9 pd=20.58 ps=20.58
 

@@ -156,8 +156,11 @@ that made them and whether it ran on the schematic or on an extracted layout.
   diodes in strong inversion, whose drop moves with temperature unlike the cascodes' (weak
   inversion), so the unit sources kept 0.19 V cold and 0.28 V hot, and the fold nodes 0.27 to
   0.33 V. Fix: each cascode line is a diode at its cascode's own current density over a poly
-  resistor, so the source or fold node sits at I R: sources 0.18 to 0.21 V, fold nodes 0.25 to 0.29
-  V over the corners; top 1.2586 V and bottom 0.4765 V at ss_hot (ota_range, OTA drawn).
+  resistor, so the source or fold node sits near I R at every temperature: sources 0.18 to 0.21 V
+  over the corners (bias, source_vsd_mv). The NMOS side trades the bottom's margin against A0: with
+  260 um of poly the bottom at ss_hot was 0.4765 V but A0 fell to 68.1 dB at ff_hot (sinks nearer
+  triode); 280 um gives A0 70.5 to 72.9 dB and the bottom 0.485 V (ota_stb, ota_range, scratch
+  copies at three corners, all blocks drawn but bias_gen).
 
 ## bias_gen, col_bias's sampled gates, the column benches
 
