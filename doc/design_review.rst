@@ -1,52 +1,194 @@
-Second review of the plan: cases and what became of them
-=========================================================
+Aldlume design review table
+===========================
 
-Three cases were found by reading the plan and the specification; nothing had been simulated.
-Each is entered here as it held for the plan, in brief, with the run that now shows it and the
-change it brought. Figures are from the schematic (no block is drawn yet) and name their bench.
+This is the project's one review table: every finding of the three reviews, its failing case,
+the fix, and the run that covers it. The architecture's review (R1 to R11) and the second review
+of the plan (cases 1 to 3) were made by reading, before circuits existed; the review of the landed
+circuit (V1 to V7) ran single benches on the first landing. Unless a row says otherwise, figures
+are from the sign-off run of commit 74584ff on 2026-12-20 (``signoff run`` on each configuration
+in signoff/), at the four corners tt; ss_cold (ss, 1.62 V, -20 C); ss_hot (ss, 1.62 V, 85 C);
+ff_hot (ff, 1.98 V, 85 C). In that run the pixel pair, the OTA and the capacitor array are their
+extracted layouts, and col_bias, bias_gen and the comparator are schematics (not drawn yet).
+A finding that is still open says so, and stands in signoff/pending.
 
-Case 1: the conversion row judged its prediction on the waveform it judged
---------------------------------------------------------------------------
+Design review of the architecture
+---------------------------------
 
-The plan measured conversion gain (CG) and column gain (G) in the same run as the code, from
-COL's and VAMP's own steps. The prediction P = 200 CG G / 3 mV then reduces to VAMP's step over
-3 mV, so a VAMP that clipped, or a feedback array at half its units (gain 32), would still read
-within 3 %. Nothing held G near 64 or 1.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
 
-Held for the plan. Now the channel bench takes CG from a second column on the same row lines
-(pixel_pair, col_bias, column load and the amplifier's input capacitance: the pixel_cg method on
-its own circuit) and G from a third column's amplifier, a small step at VIN read where it has
-settled and no ramp moves, at gain 64 and at gain 1. The project's own rows gain64 (60.8 to 67.2)
-and gain1 (0.95 to 1.05) hold the gains. Reading G across the reset ramp first gave 59.6 instead
-of 62.5: the ramp pulls VAMP through the comparator's capacitors (case 3), so the reads sit at
-3.35 us and 7.85 us of the line.
+   * - ID
+     - Failing case
+     - Fix
+     - Run that covers it
+     - Result
+   * - R1
+     - Follower headroom: with FD reset at 0.45 V, COL sits above the 1.62 V supply at ss_cold
+       and the follower current collapses.
+     - VRST 0.12 V; col_bias keeps at least 0.2 V; the headroom bound joins the follower sizing
+       (now 1.5/0.18 um, V_SG 0.95 V at ss, -20 C).
+     - pixel_cg: colbias_vsd_v, i_sf_ua (row colbias_headroom, at least 0.2 V).
+     - Closed: 0.60 V and 1.93 uA at ss_cold; 0.60 to 1.27 V over the corners.
+   * - R2
+     - OTA input headroom: a regular pfet pair at INP = 0.45 V leaves the tail no room at 1.62 V.
+     - pfet_01v8_lvt pair, VREF 0.55 V.
+     - ota_stb: tail_vsd_v.
+     - Closed: 0.37 V at ss_cold, 0.55 to 1.07 V at the others.
+   * - R3
+     - COL settling: AZ1 opened with reset kick still to come; the reset ramp never crosses.
+     - 12 us line, AZ1 2.0 us after RST falls, SMP 0.5 us before AZ1.
+     - channel: col_drift_counts, COL's move from AZ1 opening to the dark line's reset crossing.
+     - Settled at tt and ss_cold: 0.46 and 0.61 counts. Open at 85 C: 4.93 counts at ss_hot,
+       2.51 at ff_hot, from FD's junction leakage (the dark current), which the dark line's code
+       takes out (dark code at most 6 counts); listed in signoff/pending.
+   * - R4
+     - AZ2 opened 0.1 us after AZ1 and stored only part of AZ1's step.
+     - AZ2 1 us after AZ1, the reset ramp 1 us after AZ2; a dummy switch on INN.
+     - channel: az1_step_mv, code_dark; gain_mismatch: az1_step_mv.
+     - Closed: AZ1 step -1.4 to 6.7 mV (budget 20); dark code 0 to 6 counts (row dark_code, 10).
+   * - R5
+     - .noise and .ac need an operating point, and with AZ1, AZ2 and RST open INN, X, Y and FD
+       hang on gmin.
+     - Those nodes held by their own switches in weak conduction (FD 300, X 100, INN 30,
+       col_bias's gates 10 Gohm; CDS weighting at the poles at most 3.5e-5); operating point
+       printed; a second pass with each resistance changed tenfold in the direction its node can
+       bear; logic derived from held pins set as during the ramps.
+     - read_noise and psrr: r_*_gohm, vamp_op_v, inn_minus_vref_mv (rows noise_hold and
+       psrr_hold, at most 2 %).
+     - Closed: noise moves 0.36 to 1.08 %, rejection 0.03 to 0.42 %; INN - VREF 0.03 to 0.04 mV.
+   * - R6
+     - The 63 unused feedback units, parked on VREF, load INN: noise gain about 130.
+     - Unused units with both plates on VREF behind off switches.
+     - read_noise: noise_gain (row noise_gain, at most 70) and each block's share.
+     - Closed: 64.1 to 64.7. Shares at tt: pixel_pair 1.22, OTA 1.07, col_bias 0.83,
+       comparator 0.38, bias_gen 0.19 e-.
+   * - R7
+     - A counter clocked all line long costs 56 uW.
+     - The clock runs only in the two ramps.
+     - power: avdd_power_uw, dvdd_power_uw, column_power_uw (row power, 120 uW).
+     - Closed: AVDD 58.8, DVDD 10.8, column 69.6 uW at tt.
+   * - R8
+     - Output swing at 85 C and 1.62 V: VAMP's top falls below what 200 e- needs.
+     - ss_hot corner; VAMP window 0.50 to 1.25 V; CG at most 45 uV/e-.
+     - channel: vamp_max_200_v (row vamp_window); ota_range: vamp_top_v, vamp_bottom_v (rows
+       ota_top, ota_bottom).
+     - Closed: VAMP at most 1.117 V from the 200 e- line's signal ramp on; the amplifier's range at
+       ss_hot 0.485 to 1.258 V (its top had 3 mV of margin before bias_gen's cascode lines tracked).
+   * - R9
+     - Leakage at ff_hot: TX off at V_GS = 0 puts about 100 e- into FD over the CDS interval.
+     - Every gate on FD held 0.15 V or more below both terminals (TX and RST low at -0.3 V);
+       the photodiode model at FD's potential.
+     - channel: code_dark; pixel_cg: dark_pedestal_counts (rows dark_code, dark_pedestal).
+     - Closed: dark code 0 to 6 counts, pedestal 0.06 to 4.4 counts.
+   * - R10
+     - Supply rejection through col_bias about 36 dB, 2 dB above the limit.
+     - VBP and VBPC decoupled to AVDD; col_bias's gates sampled and held on 3.4 pF to AVDD.
+     - psrr: psrr_col_db, psrr_amp_db (row psrr, 34 dB; stretch 40 dB).
+     - Closed: 46.4 to 47.8 dB; COL's path 51.1 to 55.7 dB, the amplifier's 50.6 to 53.0 dB.
+   * - R11
+     - TX's channel charge shifts FD in the dark and uses up the 3 % row.
+     - The conversion row judges the code above a dark line with the same timing.
+     - channel: code_dark; conversion rows.
+     - Closed: conversion 0.98 to 1.38 % (row conversion, 3 %).
 
-Case 2: supply ripple on the unselected row-select gates
---------------------------------------------------------
+Second review of the plan
+-------------------------
 
-Each unselected row-select pfet has its source and well on COL and its gate at the off level.
-From a rippling AVDD, 478 such gates couple the ripple into COL; the plan's psrr bench drove
-them from a quiet source, so it could not see it.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
 
-Held for the plan, and worse than the estimate. The off level is now the chip's filtered rail
-(rsoff_filter in benches/inc/column_load.inc: AVDD through two RC sections of the kit's poly
-resistor and MIM), and the psrr bench derives it from the rippling AVDD. The psrr bench at tt
-(schematic), run on copies of its deck with only the rail changed: the off gates on AVDD itself
-9.9 dB; one RC section 36.3 dB; two sections 47.6 dB (the design); a quiet rail 47.3 dB.
+   * - Case
+     - Failing case
+     - Fix
+     - Run that covers it
+     - Result
+   * - 1
+     - The conversion row took CG and G from the waveform it judged, so a clipped VAMP or a
+       half-size feedback array passed.
+     - CG from a second column's pixel on the same row lines, G from a third column's amplifier
+       (a settled small step where no ramp moves); rows hold G to 64 and 1.
+     - channel: gain64, gain1 (rows gain64, 60.8 to 67.2; gain1, 0.95 to 1.05).
+     - Held for the plan; handled: G 62.2 to 62.9 at gain 64, 0.995 to 0.996 at gain 1.
+   * - 2
+     - Ripple on 478 unselected row-select gates couples into COL; the bench drove them quietly.
+     - The off level is the chip's filtered rail; psrr derives it from the rippling AVDD. A
+       condition of use in the README (design review V7).
+     - psrr (row psrr); tools/rail_sweep.sh (outside CI).
+     - Held for the plan; handled: 46.4 to 47.8 dB with the two-section rail.
+   * - 3
+     - The ramp pulls VAMP through the comparator's capacitors, so a 20 e- packet reads about 9 %
+       low.
+     - For this design's 26.6 fF capacitors (not the case's 100 fF) the pull is small; a 20 e- line
+       is converted and judged to a fraction of a count (design review V2).
+     - channel: code_error_20e_pct (row conversion_20e, 3 % of P / 10).
+     - Wrong for this design as estimated; the 20 e- line reads within 0.52 to 2.64 % of P / 10.
 
-Case 3: the ramp pulls VAMP through the comparator's capacitors
----------------------------------------------------------------
+Design review of the landed circuit
+-----------------------------------
 
-While the ramp falls, it drives a current through the capacitors of the summing node into VAMP,
-and VAMP (the amplifier's closed-loop output resistance) moves with a time constant of tau_amp.
-A small packet crosses early, while that pull is still building, and would read low; a 200 e-
-packet crosses late and passes. The estimate (9 % low at 20 e-) took Cs = 100 fF.
+.. list-table::
+   :header-rows: 1
+   :widths: 5 25 25 25 20
 
-Wrong for this design. The comparator's capacitors are 26.6 fF each, a quarter of the estimate's,
-and the channel bench at tt (schematic) on the plan's timing reads the 20 e- line 17 counts above
-the dark line against P / 10 = 17.17, and the 200 e- line within 0.15 % of P. The suggested fix
-was tried first (each ramp started 1.28 us, four tau_amp, before its count window, from 0.429 V
-above its auto-zero level, equally in both conversions): the 20 e- line read 18 counts against
-16.98 and the 200 e- line 1.87 % high, so the plan's timing stays. The pull is still real where a
-gain is read across a ramp (case 1). The 20 e- conversion check stays: the channel bench converts
-a 20 e- line and the project's row conversion_20e holds it to P / 10 within 1.5 counts.
+   * - ID
+     - Failing case
+     - Fix
+     - Run that covers it
+     - Result
+   * - V1
+     - The auto-zero loop (AZ1 closed, unity feedback, 76 fF on OUT) had 59.75 to 63.2 deg on the
+       schematic, and no bench measured it.
+     - cap_array grounds its gain-1 load CG1, now 459 fF, while AZ1 is high at either gain
+       (NAND and NOR, break before make).
+     - ota_stb: pm_az_g64_deg, pm_az_g1_deg, pm_az_deg (row pm_az, at least 60 deg).
+     - Closed: 67.7 to 70.1 deg with all three drawn blocks extracted (aim 65); gain 1's margin
+       75.1 to 78.0 deg.
+   * - V2
+     - The channel bench's first line was unsettled, and the 20 e- line was judged to 1.5 counts.
+     - A settling line first; each conversion also read from CMP's edge against its window's first
+       clock edge; the 20 e- line held within 3 % of P / 10; the fine reads checked against the
+       counter's codes.
+     - channel: code_error_20e_pct (row conversion_20e), fine_check_counts (row fine_check).
+     - Closed: 0.52 to 2.64 %; fine codes within 0.67 to 0.94 count of the counter's. At 85 C the
+       line first read 4.4 to 6.3 % (design notes: the photodiode model and the transfer pulse).
+   * - V3
+     - The sizing script counted only (1 - A) of the follower's gate; it predicted 0.63 e- of
+       follower 1/f where the chain gave 1.377 e-.
+     - The whole sense-node capacitance (the reference's Section III equation); K(W, L) from
+       one-device .noise runs; the follower re-sized from 2/0.5 to 1.5/0.18 um.
+     - read_noise: siz_error_pct (row sf_sizing, 15 % at tt).
+     - Closed: prediction 0.840 e- against the chain's 0.917 e-, 8.3 % at tt (4.4 to 11.0 % at
+       the corners). Read noise at tt 2.86 e- before, 1.87 e- after (pair, OTA and array drawn).
+   * - V4
+     - Placeholders and stale figures in the documents; two review tables; two doc folders.
+     - One run names every figure; tools/results_table.py writes the README's table from
+       signoff's values; this table is the one review table; doc/ is the one folder.
+     - README.md's results table; this table.
+     - Closed.
+   * - V5
+     - Read noise 3.40 e- at ff_hot and 3.06 at ss_hot, past the 3 e- stretch.
+     - The follower re-size (V3); the column's row select and timing unchanged.
+     - read_noise (row read_noise; stretch row read_noise_stretch, 3 e-).
+     - Closed: 1.62 to 2.35 e-. col_bias and the OTA were left as they were: with the smaller
+       follower the total met the stretch at every corner.
+   * - V6
+     - ``make line`` printed nothing for 4.5 minutes, ran tt whatever CORNER said, ended in a raw
+       list cut off, and a wrong PDK_ROOT gave a traceback.
+     - benches/line.sh: what it does, a progress line every 15 s, CORNER honoured, a summary
+       (benches/line_summary.py), one line for a kit that is not there.
+     - ``make line CORNER=...``; tests/test_line_summary.py.
+     - Closed.
+   * - V7
+     - psrr's 34 dB rests on a filtered row-select off rail that the chip provides.
+     - A condition of use in the README: AVDD's ripple on that rail at least 30 dB down at 1 MHz.
+     - tools/rail_sweep.sh (a copy of the psrr bench with a bench-side rail, outside CI).
+     - Closed: at tt 47.4 dB with a quiet rail, 39.8 dB at 30 dB, 32.0 dB at 20 dB, 12.9 dB with
+       the gates on AVDD (tools/rail_sweep.sh on commit 74584ff, blocks drawn as in the run above).
+
+Findings of the landed circuit's review left for later
+------------------------------------------------------
+
+- The comparator's share of read noise is over its 0.3 e- budget: 0.28 to 0.70 e- (read_noise,
+  noise_comparator_e). Listed in signoff/pending; the total stays within the 3 e- stretch.

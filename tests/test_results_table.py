@@ -70,3 +70,12 @@ def test_readme_markers(tmp_path):
     readme.write_text("# no markers\n")
     assert results_table.main(["--run", "r", "--readme", str(readme), f"{CASE}/demo.toml={CASE}/demo_values.csv"]) == 1
     assert results_table.main(["--run", "r", f"{CASE}/demo.toml={CASE}/none.csv"]) == 1
+
+
+def test_second_configuration_rows_are_named_and_extracted(tmp_path):
+    values = tmp_path / "v.csv"
+    values.write_text('row,where,value,unit,netlist\nnoise,"tt, sigma/mean of 30 samples",0.0023,,layout\n')
+    text = results_table.table([(f"{CASE}/demo.toml", f"{CASE}/demo_values.csv"), (f"{CASE}/demo.toml", str(values))], {})
+    row = next(line for line in text.split("\n") if line.startswith("| noise (demo)"))
+    cells = [c.strip() for c in row.split("|")]
+    assert cells[4:7] == ["0.0023", "0.0023", "0.0023"] and cells[9] == "extracted"

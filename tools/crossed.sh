@@ -2,7 +2,7 @@
 # Crossed corners, outside CI: each block's short benches once at crossings that the ranges allow.
 # Writes build/crossed/crossed.toml (signoff/aldlume.toml's cells and benches, with four corners of
 # its own in place of the locked four, and no rows) and runs `signoff sim` for each bench at each
-# corner; the figures go to build/crossed/BENCH.CORNER.log. Judged by reading them against the
+# corner; the figures go to build/crossed/BENCH.CORNER.log, each run's own log beside it. Judged by reading them against the
 # rows of signoff/aldlume.toml; doc/design-notes.md records the last run.
 # Usage: tools/crossed.sh [BENCH ...]   (default: pixel_cg bias ota_stb ota_range read_noise psrr channel)
 set -u -o pipefail
@@ -76,6 +76,9 @@ for bench in "${benches[@]}"; do
             signoff sim "$out/crossed.toml" "$bench" --corner "$corner" > "$out/$bench.$corner.log" 2>&1 \
                 || echo "crossed: $bench at $corner did not run (see $out/$bench.$corner.log)"
             head -n 1 "$out/$bench.$corner.log"
+            # keep the run's own log and post log: the next corner empties the sim's folder
+            run=build/signoff/crossed.sim.$bench/spec/$bench/$corner
+            for f in run.log post.log; do [ -f "$run/$f" ] && cp "$run/$f" "$out/$bench.$corner.$f"; done
         done
     ) &
 done

@@ -19,5 +19,5 @@ for k in 1 0.1 0.0316 0.01 0.001 0; do
     sed "s/^Xrsoff avdd vrsoff agnd rsoff_filter$/Brail vrsoff 0 v = $vdd + $k*(v(avdd) - $vdd)/" "$out/run.sp" > "$out/k_$k.sp"
     db=$(cd "$out" && ngspice -b "k_$k.sp" 2>&1 | sed -n 's/^psrr_db = \([-0-9.e+]*\)$/\1/p' | head -n 1)
     [ -n "$db" ] || { echo "rail_sweep: no psrr_db at k = $k (see $out)" >&2; exit 1; }
-    awk -v k="$k" -v db="$db" 'BEGIN { a = (k > 0) ? sprintf("%.0f dB", -20 * log(k) / log(10)) : "quiet"; printf "rail attenuation %-8s psrr %.1f dB\n", a, db }'
+    awk -v k="$k" -v db="$db" 'BEGIN { a = (k > 0) ? sprintf("%.0f dB", (k < 1) ? -20 * log(k) / log(10) : 0) : "quiet"; printf "rail attenuation %-8s psrr %.1f dB\n", a, db }'
 done

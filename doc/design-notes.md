@@ -209,6 +209,14 @@ that made them and whether it ran on the schematic or on an extracted layout.
   (its pole 0.27 kHz, CDS weighting 3.5e-5), each resistance changed tenfold in the direction its
   node can bear (FD up; INN, X and col_bias's gates down), and the gain read at 30 kHz: 0.12 to
   1.4 % over the corners, psrr_hold 0.28 to 1.28 %.
+- psrr_hold read 6.8 % at tt once X's hold went from 300 to 100 Gohm, and the rejection itself
+  moved 4 dB between runs whose comparator operating points agreed to 0.4 mV. Cause: the
+  bisection's level for the comparator's switch gate AZI sits near the threshold of the inverter
+  that AZI also drives (AZIB), which then conducted from AVDD and carried its ripple with gain
+  into the comparator. Fix: AZIB is set as it stands during the ramps (AVDD), as cap_array's AZ1B,
+  LB and LN already were: psrr_hold 0.03 to 0.42 %. X at 300 Gohm had also let its leakage at
+  85 C offset the first stage by some 30 mV (2.6 % of rejection against 30 Gohm at ss_hot); it is
+  held at 100 Gohm.
 - Drawn blocks' devices come out of extraction as X0, X1, ...: the holding bisections probed the
   reset and AZ1 switches by name. Fix: each is read on a replica, the same kit device with its
   terminals copied from the circuit's nodes by ideal sensing sources; the follower's share for
@@ -236,9 +244,16 @@ that made them and whether it ran on the schematic or on an extracted layout.
   follow it and at 85 C drift back over microseconds, which leaves the line a tail (0.19 mV/us at
   the crossings) that the 20 e- crossing, 0.17 us after the dark one, reads as 0.5 count. Without
   the 239 unselected pairs the error was 1.6 %; with TX high at 1.2 V, 3.9 %; with col_bias cut
-  off during TX, 2.2 %; with a 0.1 us TX pulse, 2.4 %. Fix: the photodiode model keeps PD on an
-  ideal copy of FD's potential while TX is off (a pinned diode keeps its dark current until the
-  transfer), and TX is high for 0.1 us (5.2 to 5.3 us of the line) in place of 0.3 us.
+  off during TX, 2.2 %; with a 0.1 us TX pulse, 2.4 % (ss_hot, copies of the deck). Fix: the
+  photodiode model keeps PD on an ideal copy of FD's potential while TX is off (a pinned diode
+  keeps its dark current until the transfer); TX is high for 0.1 us (5.2 to 5.3 us of the line) in
+  place of 0.3 us; and col_bias opens a switch to the line while its new control CUT is high (5.18
+  to 5.32 us), so that nothing slews the line while the follower is off: 3.1 % at ff_hot with the
+  short pulse alone, 0.52 to 2.64 % over the corners with both (channel).
+- With the source cut during TX, the line now dips when TX falls and the follower comes back on
+  hard, so VAMP swings up to its top rail for a moment after the transfer (1.38 to 1.45 V) where it
+  used to swing down to its bottom one; vamp_max_200_v, R8's figure, is read from the signal
+  ramp's start on, where the converted signal sits (1.09 to 1.12 V).
 
 ## col_amp: recovery after the transfer pulse
 
