@@ -11,11 +11,14 @@
 #   make counter-fault    applies each planted logic fault to a copy and shows that counter-tb catches it
 #   make comparator-case  tests/cases/comparator_counter.sp in plain ngspice at tt (CORNER=ss_cold ...)
 #   make comparator-corners  the same deck at tt, ss_cold, ss_hot and ff_hot
-#   make line             the main job: the whole column converts three lines (dark, 200 e-, 20 e-)
-#                         at tt on transistors, the counter in d_cosim; prints the codes and figures
-#   make test             the project's own tests: Python (sizing script, read-noise integral) in a
-#                         venv of its own, the counter's benches (RTL and cells), its planted fault,
-#                         and the comparator-with-counter and amplifier-recovery cases at four corners
+#   make gds              the drawn blocks' GDS (build/gds) from layout/*.tcl in batch Magic
+#   make layout-png       a small picture of each layout in doc/
+#   make line             the main job: the whole column converts four lines (settling, dark, 200 e-,
+#                         20 e-) on transistors at CORNER (tt), the counter in d_cosim; a summary
+#   make test             the project's own tests: Python (sizing script, read-noise integral, the
+#                         line's summary, the results table) in a venv of its own, the counter's
+#                         benches (RTL and cells), its planted fault, and the comparator-with-counter
+#                         and amplifier-recovery cases at four corners, side by side
 #   make amp-recovery     tests/cases/amp_recovery.sp at tt, ss_cold, ss_hot and ff_hot
 #   make sizing           the follower sizing (model/sf_sizing.py), with its plot in doc/
 #   make signoff          signoff run on every configuration in signoff/ (what CI runs after the tests)

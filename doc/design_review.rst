@@ -190,5 +190,6 @@ Design review of the landed circuit
 Findings of the landed circuit's review left for later
 ------------------------------------------------------
 
-- The comparator's share of read noise is over its 0.3 e- budget: 0.28 to 0.70 e- (read_noise,
+- The comparator's share of read noise is over its 0.3 e- budget at tt, ss_hot and ff_hot: 0.38, 0.40,
+  and 0.70 e-, 0.28 at ss_cold (read_noise,
   noise_comparator_e). Listed in signoff/pending; the total stays within the 3 e- stretch.

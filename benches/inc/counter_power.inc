@@ -1,9 +1,11 @@
 * Counter cells alone on the line's timing, CMP replayed
 * Appended by the power bench to its run's model header; @ROOT@ and @PDK_ROOT@ are filled in.
-* reltol 1e-2: the cells' DVDD current over the line moves 0.3% from 1e-3, for a third of the steps
+* reltol 1e-2: the cells' DVDD current over the line reads 1.6 % below 1e-3's (5.53 against 5.62 uA,
+* tt), in 60 % of the steps and half the time
 .option reltol=1e-2
 * DVDD through the package's and the grid's resistance and the chip's decoupling (inc/supplies.inc),
-* without the bond wires' 2 nH: their ring at 0.5 GHz sets a step a tenth of a ns all line long
+* without the bond wires' 2 nH: their ring at 0.5 GHz set a step a tenth of a ns all line long; the
+* current with them was 5.56 uA at 1e-3, 1.1 % below
 Vdvdd_brd dvdd_brd 0 dc {dvdd}
 Rdvdd dvdd_brd dvdd 1.3
 Cdvdd_chip dvdd dvdd_dc 50p

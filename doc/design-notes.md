@@ -293,3 +293,20 @@ that made them and whether it ran on the schematic or on an extracted layout.
   mV below its auto-zero level at 85 C, and the case took that drift's crossing for the conversion.
   The counter was right (the ramp's 45 mV step lifts X back before the window opens). Fix: the
   case measures each delay after its ramp's step; 20 ns at ss_hot, 0.1 count between conversions.
+
+## Crossed corners
+
+The locked corners pair slow transistors with the lowest supply and fast ones with the highest,
+and slow with high resistors and capacitors. tools/crossed.sh ran each block's short benches once,
+outside CI, at four crossings that the ranges allow (commit 74584ff, 2026-12-20, pixel pair, OTA
+and array extracted): ss at 1.98 V and -20 C; ff at 1.62 V and 85 C; ss at 1.62 V and 85 C with
+resistors and capacitors low; ff at 1.98 V and 85 C with them high. Benches: pixel_cg, bias,
+ota_stb, ota_range, read_noise, psrr and channel. Read against the rows of signoff/aldlume.toml:
+
+| Crossing | What the benches gave |
+|---|---|
+| ss, 1.98 V, -20 C | every row met: CG 41.1 uV/e-, PM 78.4 deg, auto-zero loop 72.1 deg, A0 75.0 dB, read noise 1.62 e-, rejection 49.4 dB, conversion 1.18 %, 20 e- 0.93 % |
+| ff, 1.62 V, 85 C | every row met: CG 38.9 uV/e-, PM 74.2 deg, auto-zero loop 66.3 deg, A0 69.7 dB (design target 70), output range 0.467 to 1.266 V, read noise 2.35 e-, rejection 46.0 dB, conversion 0.92 %, 20 e- 1.65 % |
+| ss, 1.62 V, 85 C, R and C low | every row met: PM 72.6 deg, auto-zero loop 62.7 deg (above its 60 deg row, below the 65 deg aim), A0 67.3 dB, bias_gen's unit source 0.908 uA (row 0.9 to 1.1) with 165 mV across it, read noise 2.19 e-, rejection 45.4 dB, conversion 1.13 %, 20 e- 1.76 % |
+| ff, 1.98 V, 85 C, R and C high | the output range's bottom is 0.508 V, above ota_bottom's 0.50 V: VBNC's poly resistor at its high corner with fast transistors holds the fold nodes higher. The amplifier's lowest level in use is the dark level, about 0.55 V, and the line converts within 0.86 % (20 e-: 0.50 %); listed in signoff/pending. Every other row met: PM 80.0 deg, read noise 2.14 e-, rejection 48.5 dB |
+
