@@ -14,7 +14,8 @@
 * array); TX, RST and the row select's on level -0.3 V (R9: every device on FD held off with its
 * gate at least 0.15 V below both terminals; FD sits at 0.07 to 0.09 V). RST is high from the
 * start and falls at 0.4 us: the operating point then has COL near this line's level, as the
-* previous row leaves it on a sensor. Each run is 8 us, to 2 us after TX falls.
+* previous row leaves it on a sensor. Each run is 8 us, to 2.2 us after TX falls (TX high 5.6 to
+* 5.7 us, col_bias cut 5.58 to 5.72 us, as in the column).
 * The pair is its schematic, or its extracted layout where it is drawn; the photodiode model
 * senses FD as xpix.fda, a net labelled in the layout.
 

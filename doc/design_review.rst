@@ -169,7 +169,7 @@ Design review of the landed circuit
      - Closed.
    * - V5
      - Read noise 3.40 e- at ff_hot and 3.06 at ss_hot, past the 3 e- stretch.
-     - The follower re-size (V3); the column's row select and timing unchanged.
+     - The follower re-size (V3); no block was changed for noise beyond it.
      - read_noise (row read_noise; stretch row read_noise_stretch, 3 e-).
      - Closed: 1.62 to 2.35 e-. col_bias and the OTA were left as they were: with the smaller
        follower the total met the stretch at every corner.
