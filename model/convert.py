@@ -1,0 +1,148 @@
+"""Conversion of a packet to a code: pixel, column amplifier, comparator, ramp and counter."""
+
+import math
+from dataclasses import dataclass, field
+
+import numpy as np
+from scipy.interpolate import PchipInterpolator
+
+ELECTRON = 1.602176634e-19
+
+
+@dataclass
+class Ramp:
+    """The line's two ramps and the column clock (architecture, line timing)."""
+    lsb_v: float = 3e-3          # ramp step a count
+    t_clk: float = 10e-9         # column clock period
+    start_counts: float = 15.0   # the ramp steps this far above its auto-zero level first
+    reset_counts: int = 64
+    signal_counts: int = 256
+
+
+@dataclass
+class Column:
+    """One column at one corner, from its blocks' simulations."""
+    fd_v: np.ndarray             # FD levels, falling from reset
+    col_v: np.ndarray            # COL at each FD level
+    fd_c: np.ndarray             # FD's capacitance at each level (F)
+    amp_dcol: dict               # gain -> COL steps from dark (V), rising order
+    amp_dvamp: dict              # gain -> VAMP's settled change at each step (V)
+    k_ramp: float                # comparator: VAMP's weight against the ramp's
+    delay_v: np.ndarray          # VAMP change from dark at which each delay was taken (V)
+    delay_s: np.ndarray          # comparator delay there (s)
+    cg_v: float                  # small-signal COL per electron at dark (V/e-)
+    gain: dict                   # gain -> small-signal VAMP/COL
+    sigma_e: float               # temporal read noise after CDS (e- rms)
+    dark_e: float                # dark electrons over the CDS interval
+    gain_sigma: float = 0.0      # column gain mismatch (sigma/mean)
+    ramp: Ramp = field(default_factory=Ramp)
+
+    # ---- pixel: electrons to the column line
+    def electrons_at(self, fd):
+        """Electrons taken from FD to bring it from reset down to fd: integral of C(V) dV / q."""
+        v, c = self.fd_v[::-1], self.fd_c[::-1]
+        q = np.concatenate([[0.0], np.cumsum(0.5 * (c[1:] + c[:-1]) * np.diff(v))])
+        q = q[-1] - q
+        return np.interp(fd, v, q) / ELECTRON
+
+    def col_drop(self, n_e):
+        """COL's fall from dark for n_e electrons on FD (V); nan beyond the simulated FD range."""
+        fd = np.linspace(self.fd_v[0], self.fd_v[-1], 400)
+        n = self.electrons_at(fd)
+        col = np.interp(fd, self.fd_v[::-1], self.col_v[::-1])
+        drop = self.col_v[0] - col
+        n_e = np.asarray(n_e, dtype=float)
+        return np.where(n_e <= n[-1], np.interp(n_e, n, drop), np.nan)
+
+    # ---- amplifier: the column line to VAMP
+    def vamp_rise(self, dcol_fall, g=64):
+        """VAMP's rise from dark for a fall of the column line (V); nan beyond the steps taken."""
+        x, y = -self.amp_dcol[g][::-1], self.amp_dvamp[g][::-1]
+        order = np.argsort(x)
+        f = PchipInterpolator(x[order], y[order], extrapolate=False)
+        return f(np.asarray(dcol_fall, dtype=float))
+
+    # ---- converter: VAMP to counts
+    def position(self, dvamp):
+        """Where in its window the comparator falls, in counts from the ramp's start:
+        (start + k dV / lsb) + delay / T_clk."""
+        r = self.ramp
+        delay = np.interp(dvamp, self.delay_v, self.delay_s)
+        return r.start_counts + self.k_ramp * np.asarray(dvamp) / r.lsb_v + delay / r.t_clk
+
+    def counts(self, pos, window):
+        """Edges counted in a window: min(N, f + 1), f the first edge (at (j + 1/2) T) after the fall.
+        The synchroniser's two edges are the same in both windows and left out."""
+        f = np.ceil(np.asarray(pos) - 0.5)
+        return np.clip(f + 1, 0, window)
+
+    def code(self, dvamp_signal, dvamp_reset=0.0):
+        """The counter's code: signal count minus reset count, clamped to ten bits."""
+        r = self.ramp
+        c = self.counts(self.position(dvamp_signal), r.signal_counts) - \
+            self.counts(self.position(dvamp_reset), r.reset_counts)
+        return np.clip(c, -512, 511)
+
+    # ---- the whole chain
+    def dvamp_of_electrons(self, n_e, g=64):
+        return self.vamp_rise(self.col_drop(n_e), g)
+
+    def code_continuous(self, n_e, g=64):
+        """The code before quantisation (counts): position at the signal minus at dark."""
+        return self.position(self.dvamp_of_electrons(n_e, g)) - self.position(0.0)
+
+    def predicted(self, n_e, g=64):
+        """The small-signal prediction: n_e CG G / lsb (counts)."""
+        return n_e * self.cg_v * self.gain[g] / self.ramp.lsb_v
+
+    def e_per_count(self, g=64):
+        return self.ramp.lsb_v / (self.cg_v * self.gain[g])
+
+
+def transitions(x, code_cont, first, last):
+    """Input levels at which a code rises from j - 1 to j, for j in first..last, from a continuous
+    code that rises with x; a code edge sits where the count position crosses j (the counter's
+    edges fall half a count into each step, so j - 1/2 + 1/2)."""
+    x, y = np.asarray(x, float), np.asarray(code_cont, float)
+    ok = np.isfinite(y)
+    x, y = x[ok], y[ok]
+    if len(y) < 2 or np.any(np.diff(y) <= 0):
+        raise ValueError("the code does not rise with the input")
+    levels = np.arange(first, last + 1, dtype=float)
+    inside = (levels >= y[0]) & (levels <= y[-1])
+    return levels[inside], np.interp(levels[inside], y, x)
+
+
+def code_edges(col, g=64, input_max_e=None):
+    """Transition levels in electrons of every code that the signal window reaches: from the
+    first code above dark to the last before the window, the amplifier or the pixel runs out."""
+    top = input_max_e or 4 * col.ramp.signal_counts * col.e_per_count(g)
+    n = np.linspace(0.0, top, 20001)
+    pos = col.position(col.dvamp_of_electrons(n, g))
+    pos = np.where(pos <= col.ramp.signal_counts - 0.5, pos, np.nan)
+    first = math.floor(col.position(0.0) + 0.5) + 1
+    return transitions(n, pos + 0.5, first, col.ramp.signal_counts)
+
+
+def linearity(levels, edges):
+    """DNL and INL in counts from transition levels (endpoint line)."""
+    width = np.diff(edges)
+    lsb = (edges[-1] - edges[0]) / (len(edges) - 1)
+    dnl = width / lsb - 1
+    inl = (edges - edges[0]) / lsb - (levels - levels[0])
+    return dnl, inl, lsb
+
+
+def frames(col, exposure_e, n_frames, n_pixels, rng, g=64, gain_fpn=None):
+    """Coded frames (n_frames, n_pixels) of a mean exposure: Poisson light and dark current,
+    Gaussian temporal noise after CDS, each column's own gain, the ramp's phase at random."""
+    shape = (n_frames, n_pixels)
+    n_e = rng.poisson(exposure_e, shape) + rng.poisson(col.dark_e, shape)
+    noisy = n_e + rng.normal(0.0, col.sigma_e, shape)
+    fpn = np.ones(n_pixels) if gain_fpn is None else gain_fpn
+    dv = col.dvamp_of_electrons(np.maximum(noisy, 0.0), g) * fpn
+    dv = np.where(noisy < 0, noisy * col.cg_v * col.gain[g] * fpn, dv)
+    phase = rng.uniform(-0.5, 0.5, shape)
+    r = col.ramp
+    code = col.counts(col.position(dv) + phase, r.signal_counts) - col.counts(col.position(0.0) + phase, r.reset_counts)
+    return np.clip(code, -512, 511).astype(np.int64)

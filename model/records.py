@@ -1,0 +1,142 @@
+#!/usr/bin/env python3
+"""Model records too long for CI: linearity over every code, a read-noise histogram, PTC frames.
+
+Each corner's column comes from the model bench's record (model.json in its run folder), fitted
+to that corner's block simulations in the same run.
+
+Usage: records.py OUT_DIR MODEL_JSON...
+Writes OUT_DIR/CORNER/{linearity.csv, histogram.csv, frames/*.npz, ptc.txt} and OUT_DIR/records.json.
+"""
+
+import json
+import math
+import subprocess
+import sys
+from dataclasses import replace
+from pathlib import Path
+
+import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import convert  # noqa: E402
+import frames  # noqa: E402
+
+HERE = Path(__file__).resolve().parent
+SEED = 20261220
+DARK_FRAMES = 100000
+PTC_EXPOSURES = [0, 2, 5, 10, 20, 40, 70, 100, 140, 180]
+PTC_FRAMES, PTC_PIXELS = 16, 1024
+# gain, ramp step, signal window: the line's ramps, and the counter's whole positive range
+MODES = [(64, 3e-3, 256), (1, 3e-3, 256), (64, 1.5e-3, 512), (1, 1.5e-3, 512)]
+
+
+def load(path):
+    """The column of one model run, and its record."""
+    r = json.loads(Path(path).read_text())
+    c = dict(r["column"])
+    for k in ("fd_v", "col_v", "fd_c", "delay_v", "delay_s"):
+        c[k] = np.asarray(c[k], dtype=float)
+    for k in ("amp_dcol", "amp_dvamp"):
+        c[k] = {int(g): np.asarray(v, dtype=float) for g, v in c[k].items()}
+    c["gain"] = {int(g): v for g, v in c["gain"].items()}
+    return convert.Column(**c), r
+
+
+def column_edges(col, g, window):
+    """Transition levels of every code in the signal window, against the column line's fall (V)."""
+    x = np.linspace(0.0, 1.2 * window * col.ramp.lsb_v / col.gain[g], 40001)
+    pos = col.position(col.vamp_rise(x, g))
+    pos = np.where(pos <= window - 0.5, pos, np.nan)
+    first = math.floor(col.position(0.0) + 0.5) + 1
+    return convert.transitions(x, pos + 0.5, first, window)
+
+
+def linearity(col):
+    rows, summary = [], []
+    for g, lsb, window in MODES:
+        c = replace(col, ramp=replace(col.ramp, lsb_v=lsb, signal_counts=window))
+        levels, edges = column_edges(c, g, window)
+        dnl, inl, step = convert.linearity(levels, edges)
+        rows += [(g, lsb * 1e3, int(j), e * 1e3, d, i) for j, e, d, i in zip(levels, edges, np.append(dnl, np.nan), inl)]
+        summary.append({"gain": g, "lsb_mv": lsb * 1e3, "window": window, "codes": int(levels[-1] - levels[0]),
+                        "first": int(levels[0]), "last": int(levels[-1]), "step_uv": step * 1e6,
+                        "dnl_max": float(np.max(np.abs(dnl))), "inl_max": float(np.max(np.abs(inl))),
+                        "missing": int(np.sum(dnl <= -1))})
+    return rows, summary
+
+
+def histogram(col, rng):
+    """Dark codes and 20 e- codes of single pixels over many frames."""
+    out = {}
+    for n_e in (0, 20):
+        codes = convert.frames(col, float(n_e), DARK_FRAMES, 1, rng).ravel()
+        out[n_e] = codes
+    dark = out[0]
+    return out, {"frames": DARK_FRAMES, "read_noise_e": float(np.std(dark)) * col.e_per_count(),
+                 "dark_mean_counts": float(np.mean(dark)), "signal_20_mean_counts": float(np.mean(out[20]) - np.mean(dark))}
+
+
+def ptc_frames(col, corner, folder, rng):
+    """One frame file an exposure; columns carry their own gain."""
+    folder.mkdir(parents=True, exist_ok=True)
+    fpn = 1 + col.gain_sigma * rng.standard_normal(PTC_PIXELS)
+    code_max = int(col.ramp.signal_counts - math.ceil(col.position(0.0)))
+    count_uv = col.ramp.lsb_v / col.gain[64] * 1e6
+    paths = []
+    for k, e in enumerate(PTC_EXPOSURES):
+        codes = convert.frames(col, float(e), PTC_FRAMES, PTC_PIXELS, rng, gain_fpn=fpn)
+        path = folder / f"exposure_{k:02d}.npz"
+        frames.write_frames(str(path), codes, float(e), corner, count_uv, code_max, SEED + k)
+        paths.append(str(path))
+    return paths
+
+
+def run_ptc(paths, png=None):
+    cmd = [sys.executable, str(HERE / "ptc.py"), *paths] + (["--plot", png] if png else [])
+    done = subprocess.run(cmd, capture_output=True, text=True, timeout=600)
+    if done.returncode != 0:
+        raise RuntimeError(f"ptc.py failed: {done.stderr.strip()}")
+    fig = {}
+    for line in done.stdout.splitlines():
+        name, sep, value = line.partition(" = ")
+        if sep and name.startswith("ptc."):
+            fig[name[4:]] = float(value)
+    return fig, done.stdout
+
+
+def main(argv):
+    if len(argv) < 2:
+        print(__doc__, file=sys.stderr)
+        return 2
+    out = Path(argv[0])
+    records = {}
+    for path in argv[1:]:
+        col, r = load(path)
+        corner = r["corner"]
+        rng = np.random.default_rng(SEED)
+        d = out / corner
+        d.mkdir(parents=True, exist_ok=True)
+        rows, lin = linearity(col)
+        with open(d / "linearity.csv", "w") as fh:
+            fh.write("gain,lsb_mv,code,edge_mv_at_col,dnl_counts,inl_counts\n")
+            fh.writelines(f"{g},{l:g},{j},{e:.6f},{dn:.5f},{i:.5f}\n" for g, l, j, e, dn, i in rows)
+        hist, hs = histogram(col, rng)
+        with open(d / "histogram.csv", "w") as fh:
+            fh.write("exposure_e,code,frames\n")
+            for n_e, codes in hist.items():
+                values, counts = np.unique(codes, return_counts=True)
+                fh.writelines(f"{n_e},{v},{c}\n" for v, c in zip(values, counts))
+        paths = ptc_frames(col, corner, d / "frames", rng)
+        ptc, text = run_ptc(paths, str(d / "ptc.png"))
+        (d / "ptc.txt").write_text(text)
+        records[corner] = {"figures": r["figures"], "linearity": lin, "histogram": hs, "ptc": ptc,
+                           "e_per_count": col.e_per_count(), "cg_uv_per_e": col.cg_v * 1e6}
+        print(f"{corner}: linearity {[(s['gain'], s['lsb_mv'], s['codes'], round(s['dnl_max'], 3), round(s['inl_max'], 3)) for s in lin]}, "
+              f"histogram {hs['read_noise_e']:.3f} e-, PTC {ptc.get('cg_uv_per_e', float('nan')):.2f} uV/e- "
+              f"against {col.cg_v * 1e6:.2f}")
+    (out / "records.json").write_text(json.dumps(records, indent=1))
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv[1:]))
