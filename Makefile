@@ -125,3 +125,28 @@ signoff: all
 
 clean:
 	rm -rf $(CNT) $(BUILD)/cases
+
+# ---- model records: full linearity, read-noise histogram, PTC frames (too long for CI) ----
+#   make model-records    from the model bench's runs of the last `signoff run` (MODEL_RUN), or,
+#                         with MODEL_SIM=1, from `signoff sim` of the model bench at each corner;
+#                         writes build/records/ and doc/model_records.md
+#   make datasheet-plots  the datasheet's PNGs in doc/ from the records and the run's values.csv
+CORNERS := tt ss_cold ss_hot ff_hot
+MODEL_RUN ?= $(BUILD)/signoff/aldlume/spec/model
+RECORDS := $(BUILD)/records
+.PHONY: model-records datasheet-plots model-sim
+model-sim: venv gds
+	@mkdir -p $(RECORDS)/json
+	@for c in $(CORNERS); do PATH=$(VENV)/bin:$$PATH signoff sim signoff/aldlume.toml model --corner $$c > $(RECORDS)/json/$$c.log 2>&1 \
+	    || { tail -5 $(RECORDS)/json/$$c.log; exit 1; }; \
+	    cp $(BUILD)/signoff/aldlume.sim.model/spec/model/$$c/model/model.json $(RECORDS)/json/$$c.json; echo "model at $$c: done"; done
+
+model-records: venv
+	@if [ "$(MODEL_SIM)" = 1 ]; then $(MAKE) -s model-sim; \
+	 else mkdir -p $(RECORDS)/json; for c in $(CORNERS); do test -f $(MODEL_RUN)/$$c/model/model.json \
+	    || { echo "no model run at $$c in $(MODEL_RUN): run signoff first, or make model-records MODEL_SIM=1" >&2; exit 1; }; \
+	    cp $(MODEL_RUN)/$$c/model/model.json $(RECORDS)/json/$$c.json; done; fi
+	$(VENV)/bin/python model/records.py $(RECORDS) $(CORNERS:%=$(RECORDS)/json/%.json) --doc doc/model_records.md
+
+datasheet-plots: venv
+	$(VENV)/bin/python tools/datasheet_plots.py $(RECORDS)/records.json build/signoff/aldlume/spec/values.csv doc
