@@ -40,21 +40,36 @@ def sample_header(header, seed, workdir):
     return str(path)
 
 
+def bench_deck(name, workdir, header, netlist):
+    """One of the project's bench decks, run as it stands on a header and netlist; its log."""
+    workdir = Path(workdir)
+    workdir.mkdir(parents=True, exist_ok=True)
+    text = (ROOT / "benches" / f"{name}.sp").read_text()
+    title, _, body = text.partition("\n")
+    body = body.replace(".include inc/", f".include {ROOT}/benches/inc/").replace(".include ../spice/", f".include {ROOT}/spice/")
+    (workdir / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
+    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
+    with open(workdir / f"{name}.log", "w") as log:
+        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
+    text = (workdir / f"{name}.log").read_text(errors="replace")
+    if done.returncode != 0:
+        raise spice.SpiceError(f"the bench deck {name} failed; see {workdir / (name + '.log')}")
+    return text
+
+
+def printed(text, name):
+    """A figure that a bench deck prints as 'name = value', once."""
+    found = re.findall(rf"^{name} = (\S+)$", text, re.M)
+    if len(found) != 1:
+        raise spice.SpiceError(f"the deck printed {len(found)} values of {name}, not one")
+    return float(found[0])
+
+
 def chain_reference(env, workdir):
     """The transistors' estimate: the read_noise bench's deck on the whole chain, and its
     CDS integral (benches/cds_noise.py)."""
     workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
-    text = (ROOT / "benches" / "chain_ac.sp").read_text()
-    title, _, body = text.partition("\n")
-    body = body.replace(".include inc/", f".include {ROOT}/benches/inc/").replace(".include ../spice/", f".include {ROOT}/spice/")
-    deck = f"{title}\n.include {env['SIGNOFF_HEADER']}\n.include {env['SIGNOFF_NETLIST']}\n{body}"
-    (workdir / "chain_ac.sp").write_text(deck)
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    with open(workdir / "chain_ac.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", "chain_ac.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
-    if done.returncode != 0:
-        raise spice.SpiceError(f"the chain's deck failed; see {workdir / 'chain_ac.log'}")
+    bench_deck("chain_ac", workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
     post = subprocess.run([sys.executable, str(ROOT / "benches" / "cds_noise.py"), str(workdir / "noise_hold.raw")],
                           capture_output=True, text=True, timeout=300)
     found = re.findall(r"^noise_e = (\S+)$", post.stdout, re.M)
@@ -67,13 +82,24 @@ def chain_reference(env, workdir):
 
 
 def gain_samples(env, workdir, col_dc):
-    """Gain at gain 64 for each mismatch seed."""
+    """The amplifier's gain at gain 64 for each mismatch seed."""
     gains = []
     for seed in SEEDS:
         header = sample_header(env["SIGNOFF_HEADER"], seed, workdir)
-        found = spice.run("amp_gain.sp", Path(workdir) / f"seed{seed}", header, env["SIGNOFF_NETLIST"], {"col_dc": col_dc})
+        found = spice.run("amp_gain.sp", Path(workdir) / f"amp{seed}", header, env["SIGNOFF_NETLIST"], {"col_dc": col_dc})
         gains.append(spice.scalar(found, "mm.gain64"))
     return np.array(gains)
+
+
+def pixel_samples(env, workdir):
+    """The pixel's dark pedestal (V at COL) and CG (V/e-) for each mismatch seed (pixel_cg bench)."""
+    ped, cg = [], []
+    for seed in SEEDS:
+        header = sample_header(env["SIGNOFF_HEADER"], seed, workdir)
+        text = bench_deck("pixel_cg", Path(workdir) / f"pixel{seed}", header, env["SIGNOFF_NETLIST"])
+        ped.append(printed(text, "dark_pedestal_uv") * 1e-6)
+        cg.append(printed(text, "cg_uv_per_e") * 1e-6)
+    return np.array(ped), np.array(cg)
 
 
 def step_transfer(raw, dark_index=2, steps=19):
@@ -160,8 +186,9 @@ def main():
     try:
         env = spice.environment()
         work = Path(env["SIGNOFF_DIR"]) / "model"
-        with ThreadPoolExecutor(max_workers=2) as pool:
+        with ThreadPoolExecutor(max_workers=3) as pool:
             ref = pool.submit(chain_reference, env, work / "chain")
+            pix = None if args.no_seeds else pool.submit(pixel_samples, env, work / "seeds")
             fe, amp, cmp, col_dc, vamp_dc = blocks(env, work)
             seeds = None if args.no_seeds else pool.submit(gain_samples, env, work / "seeds", col_dc)
             # the delay deck needs the packet's step at VAMP, from the model so far
@@ -175,8 +202,11 @@ def main():
             col, total, g_e, share, psrr, spectrum = fit(env, work, fe, amp, cmp, delay)
             chain, chain_density = ref.result()
             gains = None if seeds is None else seeds.result()
+            peds, cgs = (None, None) if pix is None else pix.result()
         if gains is not None:
             col.gain_sigma = float(np.std(gains, ddof=1) / np.mean(gains))
+            col.cg_sigma = float(np.std(cgs, ddof=1) / np.mean(cgs))
+            col.offset_sigma = float(np.std(peds, ddof=1) * col.gain[64] / col.ramp.lsb_v)
         fig = {
             "noise_agreement_pct": abs(total / chain - 1) * 100,
             "read_noise_e": total,
@@ -194,6 +224,8 @@ def main():
         }
         if gains is not None:
             fig["gain_sigma_pct"] = col.gain_sigma * 100
+            fig["cg_sigma_pct"] = col.cg_sigma * 100
+            fig["offset_sigma_counts"] = col.offset_sigma
         fig.update(code_figures(col))
         fig.update({f"noise_{b}_e": v for b, v in sorted(share.items())})
     except (spice.SpiceError, ValueError, OSError) as error:

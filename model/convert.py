@@ -35,6 +35,8 @@ class Column:
     sigma_e: float               # temporal read noise after CDS (e- rms)
     dark_e: float                # dark electrons over the CDS interval
     gain_sigma: float = 0.0      # column gain mismatch (sigma/mean)
+    cg_sigma: float = 0.0        # pixel conversion gain mismatch (sigma/mean)
+    offset_sigma: float = 0.0    # pixel offset after CDS, the dark pedestal's spread (counts at gain 64)
     ramp: Ramp = field(default_factory=Ramp)
 
     # ---- pixel: electrons to the column line
@@ -133,16 +135,24 @@ def linearity(levels, edges):
     return dnl, inl, lsb
 
 
-def frames(col, exposure_e, n_frames, n_pixels, rng, g=64, gain_fpn=None):
+def fixed_pattern(col, n_pixels, rng, g=64):
+    """Each pixel's own gain (its CG and its column's amplifier) and its offset after CDS (counts)."""
+    gain = (1 + col.gain_sigma * rng.standard_normal(n_pixels)) * (1 + col.cg_sigma * rng.standard_normal(n_pixels))
+    offset = col.offset_sigma * rng.standard_normal(n_pixels) * col.gain[g] / col.gain[64]
+    return gain, offset
+
+
+def frames(col, exposure_e, n_frames, n_pixels, rng, g=64, gain_fpn=None, offset_fpn=None):
     """Coded frames (n_frames, n_pixels) of a mean exposure: Poisson light and dark current,
-    Gaussian temporal noise after CDS, each column's own gain, the ramp's phase at random."""
+    Gaussian temporal noise after CDS, each pixel's own gain and offset, the ramp's phase at random."""
     shape = (n_frames, n_pixels)
     n_e = rng.poisson(exposure_e, shape) + rng.poisson(col.dark_e, shape)
     noisy = n_e + rng.normal(0.0, col.sigma_e, shape)
     fpn = np.ones(n_pixels) if gain_fpn is None else gain_fpn
+    off = np.zeros(n_pixels) if offset_fpn is None else offset_fpn
     dv = col.dvamp_of_electrons(np.maximum(noisy, 0.0), g) * fpn
     dv = np.where(noisy < 0, noisy * col.cg_v * col.gain[g] * fpn, dv)
     phase = rng.uniform(-0.5, 0.5, shape)
     r = col.ramp
-    code = col.counts(col.position(dv) + phase, r.signal_counts) - col.counts(col.position(0.0) + phase, r.reset_counts)
+    code = col.counts(col.position(dv) + off + phase, r.signal_counts) - col.counts(col.position(0.0) + phase, r.reset_counts)
     return np.clip(code, -512, 511).astype(np.int64)

@@ -81,14 +81,14 @@ def histogram(col, rng):
 
 
 def ptc_frames(col, corner, folder, rng):
-    """One frame file an exposure; columns carry their own gain."""
+    """One frame file an exposure; pixels carry their own gain and offset."""
     folder.mkdir(parents=True, exist_ok=True)
-    fpn = 1 + col.gain_sigma * rng.standard_normal(PTC_PIXELS)
+    fpn, off = convert.fixed_pattern(col, PTC_PIXELS, rng)
     code_max = int(col.ramp.signal_counts - math.ceil(col.position(0.0)))
     count_uv = col.ramp.lsb_v / col.gain[64] * 1e6
     paths = []
     for k, e in enumerate(PTC_EXPOSURES):
-        codes = convert.frames(col, float(e), PTC_FRAMES, PTC_PIXELS, rng, gain_fpn=fpn)
+        codes = convert.frames(col, float(e), PTC_FRAMES, PTC_PIXELS, rng, gain_fpn=fpn, offset_fpn=off)
         path = folder / f"exposure_{k:02d}.npz"
         frames.write_frames(str(path), codes, float(e), corner, count_uv, code_max, SEED + k)
         paths.append(str(path))
@@ -164,8 +164,8 @@ def summary(records, failed, run):
         lines.append(f"| {corner} | {r['histogram']['read_noise_e']:.3f} | {f['read_noise_e']:.3f} | "
                      f"{f['dark_e']:.3f} | {r['e_per_count']:.4f} |")
     lines += ["", "## Photon transfer curve", "",
-              f"model/ptc.py on {len(PTC_EXPOSURES)} exposures of {PTC_FRAMES} frames x {PTC_PIXELS} pixels, each column with",
-              "its own gain (the model's gain mismatch).", "",
+              f"model/ptc.py on {len(PTC_EXPOSURES)} exposures of {PTC_FRAMES} frames x {PTC_PIXELS} pixels, each pixel with",
+              "its own gain and offset (the model's mismatch figures).", "",
               "| Corner | e- per count | CG (uV/e-) | Model's CG (uV/e-) | Read noise (e- rms) |", "|---|---|---|---|---|"]
     for corner, r in records.items():
         p = r["ptc"]
