@@ -31,12 +31,13 @@ CNT := $(BUILD)/counter
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-RTL := rtl/col_counter.sv
+COUNTER_RTL := rtl/col_counter.sv
+LOGIC_RTL := rtl/col_counter.sv rtl/col_logic.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 AMP_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: amp-recovery
-.PHONY: all cosim counter-tb counter-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
+.PHONY: all cosim counter-tb counter-cells logic-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
 
 all: cosim counter-cells gds
 
@@ -62,7 +63,7 @@ layout-png: $(GDS)
 # ---- d_cosim ----
 cosim: $(CNT)/col_counter.vvp $(CNT)/counter_cosim.inc
 
-$(CNT)/col_counter.vvp: $(RTL)
+$(CNT)/col_counter.vvp: $(COUNTER_RTL)
 	@mkdir -p $(CNT)
 	iverilog -g2012 -Wall -s col_counter -o $@ $<
 
@@ -72,15 +73,20 @@ $(CNT)/counter_cosim.inc: benches/inc/counter_cosim.inc
 
 # ---- counter benches ----
 counter-tb:
-	@tests/counter/run.sh $(RTL) $(CNT)/tb
+	@tests/counter/run.sh "$(COUNTER_RTL)" "$(LOGIC_RTL)" $(CNT)/tb
 
 counter-cells: $(CNT)/col_counter_cells.spice
 
-$(CNT)/col_counter_cells.spice: $(RTL) rtl/synth_cells.sh rtl/cells_to_spice.py
-	rtl/synth_cells.sh $(CNT)
+$(CNT)/col_counter_cells.spice: $(COUNTER_RTL) rtl/synth_cells.sh rtl/cells_to_spice.py
+	rtl/synth_cells.sh $(CNT) col_counter
 
-counter-gl: $(CNT)/col_counter_cells.spice
-	@tests/counter/run.sh $(CNT)/col_counter_cells.v $(CNT)/gl \
+logic-cells: $(CNT)/col_logic_cells.v
+
+$(CNT)/col_logic_cells.v: $(LOGIC_RTL) rtl/synth_cells.sh
+	rtl/synth_cells.sh $(CNT) col_logic
+
+counter-gl: $(CNT)/col_counter_cells.spice $(CNT)/col_logic_cells.v
+	@tests/counter/run.sh $(CNT)/col_counter_cells.v $(CNT)/col_logic_cells.v $(CNT)/gl \
 	    "$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v" -DFUNCTIONAL -DUNIT_DELAY=#0.1
 
 counter-cells-check: $(CNT)/col_counter_cells.spice

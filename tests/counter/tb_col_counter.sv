@@ -1,21 +1,9 @@
-// Self-checking bench for col_counter.
-//
-// A reference model in this bench follows the counter's contract edge by edge: a window
-// (en high, one direction) counts its edge k while k <= f + 1, where f is the index of the
-// first edge of the window that samples cmp low (two-flop synchroniser latency); the count
-// saturates at -512 and +511; rst_n clears it at once. After every clock edge the bench
-// compares count with the model, and at the end of each case with a code worked out by
-// hand. Cases: CDS lines with the clock gated to the windows (as on chip) and free-running,
-// the latency edge by edge, holding after the flip, cmp low from the start, clamping at
-// both ends, reset in the middle of a count, and random lines.
-//
-// Prints "failures = N" (mismatches, plus one for each case that ran fewer checks than it
-// should) and "checks = N" last.
+// Self-checking bench: col_counter, edge by edge
 `timescale 1ns / 1ps
 
 module tb_col_counter;
 
-    localparam real TCLK = 10.0;  // 100 MHz column clock
+    localparam real TCLK = 10.0;  // 100 MHz
 
     logic       clk = 1'b0, rst_n = 1'b0, cmp = 1'b1, up = 1'b0, en = 1'b0;
     logic [9:0] count;
@@ -25,11 +13,11 @@ module tb_col_counter;
     integer failures = 0, checks = 0;
     integer seed = 20240611;
 
-    // ---- reference model ----
+    // reference model
     integer ref_cnt = 0;
-    integer ref_dir = -1;   // direction of the last window: -1 none, 0 down, 1 up
-    integer ref_k = 0;      // edge index inside the window
-    integer ref_f = 0;      // first edge of the window that sampled cmp low, 0 if none yet
+    integer ref_dir = -1;   // last window: -1 none, 0 down, 1 up
+    integer ref_k = 0;      // edge in the window
+    integer ref_f = 0;      // first edge low, 0: none yet
 
     function automatic integer sat(input integer v);
         sat = v > 511 ? 511 : (v < -512 ? -512 : v);
@@ -63,7 +51,7 @@ module tb_col_counter;
         end
     endtask
 
-    // One clock period: cmp may change mid-cycle (never at an edge); model and check after the edge.
+    // one period; model and check after the edge
     task automatic tick();
         logic c;
         #(TCLK / 2) clk = 1'b1;
@@ -85,9 +73,7 @@ module tb_col_counter;
         #2;
     endtask
 
-    // One count window of n edges; cmp falls just after edge number fall_at (sampled low
-    // from edge fall_at + 1 on; 0: low from the start, -1: never), and rises again after
-    // edge rise_at (-1: never) to show that the count holds.
+    // window of n edges; cmp falls after edge fall_at (0: before, -1: never), rises after rise_at
     task automatic window(input logic dir, input integer n, input integer fall_at,
                           input integer rise_at, input bit free_clock);
         up = dir;
@@ -101,14 +87,13 @@ module tb_col_counter;
         end
         en = 1'b0;
         if (free_clock) begin tick(); tick(); end
-        cmp = 1'b1;   // the ramp returns above the crossing
+        cmp = 1'b1;   // ramp back
     endtask
 
-    // Codes worked out by hand: a window with cmp sampled low first at edge f counts f + 1.
+    // codes by hand: f + 1 edges a window
     task automatic directed();
         int c0;
-        // CDS line, clock gated to the windows: reset crossing sampled at edge 16 (17 counts
-        // down), signal crossing sampled at edge 121 (122 counts up): code 105.
+        // CDS line, gated clock: -17 + 122 = 105
         line_reset();
         window(1'b0, 64, 15, -1, 1'b0);
         check(-17, "reset window, hand");
@@ -118,13 +103,13 @@ module tb_col_counter;
         idle(20);
         check(105, "code holds with the clock stopped");
 
-        // The same line with a free-running clock gives the same code.
+        // same line, free-running clock
         line_reset();
         window(1'b0, 64, 15, -1, 1'b1);
         window(1'b1, 256, 120, 200, 1'b1);
         check(105, "free-running clock, hand");
 
-        // Latency edge by edge: cmp sampled low at edge 5 stops the count after edge 6.
+        // latency: low at edge 5, last count at edge 6
         line_reset();
         up = 1'b1; cmp = 1'b1; en = 1'b1;
         for (int k = 1; k <= 10; k++) begin
@@ -135,26 +120,26 @@ module tb_col_counter;
         end
         en = 1'b0;
 
-        // cmp low before the window opens: two edges count (synchroniser fill), in each direction.
+        // cmp low from the start: two edges
         line_reset();
         window(1'b0, 64, 0, -1, 1'b0);
         check(-2, "cmp low from the start, down");
         window(1'b1, 64, 0, -1, 1'b0);
         check(0, "cmp low from the start, up");
 
-        // Clamping: down past -512 holds at -512; up past +511 holds at +511.
+        // saturation at both ends
         line_reset();
         window(1'b0, 600, -1, -1, 1'b0);
         check(-512, "clamp at -512");
         window(1'b1, 1100, -1, -1, 1'b0);
         check(511, "clamp at +511");
 
-        // A signal window alone (dark reset never counted) with cmp never falling: full window.
+        // signal window alone, no crossing
         line_reset();
         window(1'b1, 256, -1, -1, 1'b0);
         check(256, "signal window, no crossing");
 
-        // Reset in the middle of a count: count clears at once, without a clock edge.
+        // reset mid-count, asynchronous
         line_reset();
         up = 1'b0; cmp = 1'b1; en = 1'b1;
         for (int k = 1; k <= 30; k++) tick();
@@ -191,7 +176,7 @@ module tb_col_counter;
         directed();
         n_directed = checks;
         random_lines(200);
-        // every case ran: the directed ones, then 200 lines of at least 320 edges each
+        // every case ran
         if (n_directed < 2500) begin failures = failures + 1; $display("too few directed checks: %0d", n_directed); end
         if (checks - n_directed < 200 * 320) begin failures = failures + 1; $display("too few random checks: %0d", checks - n_directed); end
         $display("checks = %0d", checks);

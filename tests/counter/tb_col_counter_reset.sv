@@ -1,15 +1,9 @@
-// Reset test for col_counter: after rst_n, no output bit may be unknown.
-//
-// Starts with every input unknown and the clock stopped, as at power-up, asserts rst_n and
-// looks at count before any clock edge; then clocks with en low and cmp still unknown (the
-// synchroniser fills with unknowns), then runs one line and looks after every edge.
-// Prints "reset_unknowns = N": the number of count bits found unknown (x or z), summed
-// over every look, and "reset_looks = N".
+// Reset test: col_counter, no unknown count bit
 `timescale 1ns / 1ps
 
 module tb_col_counter_reset;
 
-    logic       clk, rst_n, cmp, up, en;   // all x at time 0
+    logic       clk, rst_n, cmp, up, en;   // x at time 0
     logic [9:0] count;
 
     col_counter dut (.clk(clk), .rst_n(rst_n), .cmp(cmp), .up(up), .en(en), .count(count));
@@ -29,27 +23,27 @@ module tb_col_counter_reset;
     endtask
 
     initial begin
-        #10 rst_n = 1'b0;           // asynchronous assert, no clock, inputs unknown
+        #10 rst_n = 1'b0;                     // no clock, inputs x
         #1 look();
-        #10 clk = 1'b0; en = 1'b0;   // clock and enable known, cmp and up still unknown
+        #10 clk = 1'b0; en = 1'b0;            // cmp, up still x
         #1 look();
         #10 rst_n = 1'b1;
-        for (int k = 0; k < 8; k++) tick();   // en low: the synchroniser takes cmp = x
-        up = 1'b0; en = 1'b1; cmp = 1'b1;     // a reset window
+        for (int k = 0; k < 8; k++) tick();   // synchroniser takes x
+        up = 1'b0; en = 1'b1; cmp = 1'b1;     // reset window
         for (int k = 0; k < 64; k++) begin
             tick();
             if (k == 20) cmp = 1'b0;
         end
-        en = 1'b0; up = 1'b1; cmp = 1'bx;     // between windows, clock stopped, cmp unknown
-        #50 cmp = 1'b1; en = 1'b1;            // a signal window
+        en = 1'b0; up = 1'b1; cmp = 1'bx;     // between windows, cmp x
+        #50 cmp = 1'b1; en = 1'b1;            // signal window
         for (int k = 0; k < 64; k++) begin
             tick();
             if (k == 30) cmp = 1'b0;
         end
         en = 1'b0;
-        #10 rst_n = 1'b0;                       // the next line's reset
+        #10 rst_n = 1'b0;                     // next line's clear
         #1 look();
-        if (looks != 139) unknowns = unknowns + 1000;   // the test did not run as written
+        if (looks != 139) unknowns = unknowns + 1000;   // ran as written
         $display("reset_looks = %0d", looks);
         $display("reset_unknowns = %0d", unknowns);
         $finish;
