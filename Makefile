@@ -1,14 +1,19 @@
 # Aldlume build and bench targets. Everything is built from source into build/.
 #   make cosim            the counter for d_cosim: build/counter/col_counter.vvp, and
 #                         build/counter/counter_cosim.inc (the bench include with $ROOT filled in)
-#   make counter-tb       the counter's self-checking bench and reset test in Icarus; prints
-#                         "failures = N" and "reset_unknowns = N" (signoff bench counter_tb)
+#   make counter-tb       the logic's benches in Icarus: col_counter edge by edge, a chain of col_logic
+#                         columns on one bus, and both reset tests; prints "failures = N" and
+#                         "reset_unknowns = N" (signoff bench counter_tb)
 #   make counter-cells    the counter synthesised into sky130_fd_sc_hd cells, as the SPICE
 #                         subcircuit build/counter/col_counter_cells.spice (for the power bench)
-#   make counter-gl       the same two benches on the synthesised cell netlist (kit's Verilog models)
+#   make logic-cells      col_logic synthesised into the same cells: build/counter/col_logic_cells.v
+#   make counter-gl       the same benches on the synthesised cell netlists (kit's Verilog models)
 #   make counter-cells-check  the synthesised netlist at transistor level in ngspice on a short line
 #                         with a known code (tests/counter/cells_line.sp; about 4 minutes)
 #   make counter-fault    applies each planted logic fault to a copy and shows that counter-tb catches it
+#   make counter-flow     col_logic through the stock OpenROAD flow (build/flow, 2 cores, about 2 minutes);
+#                         prints route_violations, setup_slack_ns, hold_slack_ns (signoff bench counter_flow)
+#   make counter-flow-png the routed col_logic's picture, flow/col_logic/layout.png (after counter-flow)
 #   make comparator-case  tests/cases/comparator_counter.sp in plain ngspice at tt (CORNER=ss_cold ...)
 #   make comparator-corners  the same deck at tt, ss_cold, ss_hot and ff_hot
 #   make gds              the drawn blocks' GDS (build/gds) from layout/*.tcl in batch Magic
@@ -37,7 +42,7 @@ KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 AMP_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: amp-recovery
-.PHONY: all cosim counter-tb counter-cells logic-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
+.PHONY: all cosim counter-tb counter-cells logic-cells counter-gl counter-cells-check counter-fault counter-flow counter-flow-png comparator-case comparator-corners clean
 
 all: cosim counter-cells gds
 
@@ -94,6 +99,15 @@ counter-cells-check: $(CNT)/col_counter_cells.spice
 
 counter-fault:
 	@tests/faults/check_counter_faults.sh
+
+# ---- col_logic through the stock OpenROAD flow (build/flow) ----
+counter-flow:
+	@flow/counter_flow.sh $(BUILD)/flow
+
+counter-flow-png:
+	@test -s $(BUILD)/flow/results/sky130hd/col_logic/base/6_final.gds || { echo "no routed col_logic: make counter-flow" >&2; exit 1; }
+	klayout -zz -r flow/layout_png.py -rd gds=$(BUILD)/flow/results/sky130hd/col_logic/base/6_final.gds \
+	    -rd png=flow/col_logic/layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ---- comparator with the counter in d_cosim ----
 CORNER ?= tt
