@@ -1,14 +1,19 @@
 # Aldlume build and bench targets. Everything is built from source into build/.
 #   make cosim            the counter for d_cosim: build/counter/col_counter.vvp, and
 #                         build/counter/counter_cosim.inc (the bench include with $ROOT filled in)
-#   make counter-tb       the counter's self-checking bench and reset test in Icarus; prints
-#                         "failures = N" and "reset_unknowns = N" (signoff bench counter_tb)
+#   make counter-tb       the logic's benches in Icarus: col_counter edge by edge, a chain of col_logic
+#                         columns on one bus, and both reset tests; prints "failures = N" and
+#                         "reset_unknowns = N" (signoff bench counter_tb)
 #   make counter-cells    the counter synthesised into sky130_fd_sc_hd cells, as the SPICE
 #                         subcircuit build/counter/col_counter_cells.spice (for the power bench)
-#   make counter-gl       the same two benches on the synthesised cell netlist (kit's Verilog models)
+#   make logic-cells      col_logic synthesised into the same cells: build/counter/col_logic_cells.v
+#   make counter-gl       the same benches on the synthesised cell netlists (kit's Verilog models)
 #   make counter-cells-check  the synthesised netlist at transistor level in ngspice on a short line
 #                         with a known code (tests/counter/cells_line.sp; about 4 minutes)
 #   make counter-fault    applies each planted logic fault to a copy and shows that counter-tb catches it
+#   make counter-flow     col_logic through the stock OpenROAD flow (build/flow, 2 cores, about 2 minutes);
+#                         prints route_violations, setup_slack_ns, hold_slack_ns (signoff bench counter_flow)
+#   make counter-flow-png the routed col_logic's picture, flow/col_logic/layout.png (after counter-flow)
 #   make comparator-case  tests/cases/comparator_counter.sp in plain ngspice at tt (CORNER=ss_cold ...)
 #   make comparator-corners  the same deck at tt, ss_cold, ss_hot and ff_hot
 #   make gds              the drawn blocks' GDS (build/gds) from layout/*.tcl in batch Magic
@@ -31,12 +36,13 @@ CNT := $(BUILD)/counter
 PDK_ROOT ?= /opt/pdk
 export PDK_ROOT
 
-RTL := rtl/col_counter.sv
+COUNTER_RTL := rtl/col_counter.sv
+LOGIC_RTL := rtl/col_counter.sv rtl/col_logic.sv
 KIT_VERILOG := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/verilog
 
 AMP_CORNERS := tt ss_cold ss_hot ff_hot
 .PHONY: amp-recovery
-.PHONY: all cosim counter-tb counter-cells counter-gl counter-cells-check counter-fault comparator-case comparator-corners clean
+.PHONY: all cosim counter-tb counter-cells logic-cells counter-gl counter-cells-check counter-fault counter-flow counter-flow-png comparator-case comparator-corners clean
 
 all: cosim counter-cells gds
 
@@ -62,7 +68,7 @@ layout-png: $(GDS)
 # ---- d_cosim ----
 cosim: $(CNT)/col_counter.vvp $(CNT)/counter_cosim.inc
 
-$(CNT)/col_counter.vvp: $(RTL)
+$(CNT)/col_counter.vvp: $(COUNTER_RTL)
 	@mkdir -p $(CNT)
 	iverilog -g2012 -Wall -s col_counter -o $@ $<
 
@@ -72,15 +78,20 @@ $(CNT)/counter_cosim.inc: benches/inc/counter_cosim.inc
 
 # ---- counter benches ----
 counter-tb:
-	@tests/counter/run.sh $(RTL) $(CNT)/tb
+	@tests/counter/run.sh "$(COUNTER_RTL)" "$(LOGIC_RTL)" $(CNT)/tb
 
 counter-cells: $(CNT)/col_counter_cells.spice
 
-$(CNT)/col_counter_cells.spice: $(RTL) rtl/synth_cells.sh rtl/cells_to_spice.py
-	rtl/synth_cells.sh $(CNT)
+$(CNT)/col_counter_cells.spice: $(COUNTER_RTL) rtl/synth_cells.sh rtl/cells_to_spice.py
+	rtl/synth_cells.sh $(CNT) col_counter
 
-counter-gl: $(CNT)/col_counter_cells.spice
-	@tests/counter/run.sh $(CNT)/col_counter_cells.v $(CNT)/gl \
+logic-cells: $(CNT)/col_logic_cells.v
+
+$(CNT)/col_logic_cells.v: $(LOGIC_RTL) rtl/synth_cells.sh
+	rtl/synth_cells.sh $(CNT) col_logic
+
+counter-gl: $(CNT)/col_counter_cells.spice $(CNT)/col_logic_cells.v
+	@tests/counter/run.sh $(CNT)/col_counter_cells.v $(CNT)/col_logic_cells.v $(CNT)/gl \
 	    "$(KIT_VERILOG)/primitives.v $(KIT_VERILOG)/sky130_fd_sc_hd.v" -DFUNCTIONAL -DUNIT_DELAY=#0.1
 
 counter-cells-check: $(CNT)/col_counter_cells.spice
@@ -88,6 +99,15 @@ counter-cells-check: $(CNT)/col_counter_cells.spice
 
 counter-fault:
 	@tests/faults/check_counter_faults.sh
+
+# ---- col_logic through the stock OpenROAD flow (build/flow) ----
+counter-flow:
+	@flow/counter_flow.sh $(BUILD)/flow
+
+counter-flow-png:
+	@test -s $(BUILD)/flow/results/sky130hd/col_logic/base/6_final.gds || { echo "no routed col_logic: make counter-flow" >&2; exit 1; }
+	klayout -zz -r flow/layout_png.py -rd gds=$(BUILD)/flow/results/sky130hd/col_logic/base/6_final.gds \
+	    -rd png=flow/col_logic/layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ---- comparator with the counter in d_cosim ----
 CORNER ?= tt
