@@ -1,12 +1,12 @@
 #!/usr/bin/env python3
 """Results table for README.md, from signoff's spec/values.csv of one run.
 
-Usage: results_table.py --run "NAME" [--readme README.md] CONFIG=VALUES_CSV [CONFIG=VALUES_CSV ...]
+Usage: results_table.py --run "NAME" [--readme README.md [--readme doc/datasheet.md]] CONFIG=VALUES_CSV [...]
 
 For each [[spec]] row of each configuration (its own file and the files it includes), the table
 gives the least, typical (tt) and greatest value over the corners, the limit, the status and the
-netlist the figure came from (schematic or extracted). A row with no value is listed as not run;
-a row listed in signoff/pending says so. With --readme the table replaces what stands between
+netlist the figure came from (schematic or extracted; a model figure says so). A row with no value is listed as not run;
+a row listed in signoff/pending says so. With --readme (once for each file) the table replaces what stands between
 the markers "<!-- results begin -->" and "<!-- results end -->"; without it, it is printed.
 A missing file, a row of values.csv that names no row of the configuration, or a value that is not
 a number fails.
@@ -109,6 +109,8 @@ def table(configs, pending):
             if key and not ok:
                 status += " (pending)"
             netlists = sorted(set(NETLIST.get(n, n) for _, _, _, n in got))
+            if spec.get("figure", "").startswith("model."):
+                netlists = [f"model, on {' and '.join(netlists)} blocks"]
             unit = got[0][2] or spec.get("unit", "")
             lines.append(f"| {label(row)} | {what} | {limit_text(spec)} | {fmt(min(nums))} | "
                          f"{fmt(typical) if typical is not None else ''} | {fmt(max(nums))} | {unit} | {status} | "
@@ -119,7 +121,7 @@ def table(configs, pending):
 def main(argv=None):
     ap = argparse.ArgumentParser(description=__doc__.split("\n")[0])
     ap.add_argument("--run", required=True, help="the run that made the values, named in the table's note")
-    ap.add_argument("--readme")
+    ap.add_argument("--readme", action="append", default=[], help="a file with the markers (README, datasheet); repeat for more")
     ap.add_argument("pairs", nargs="+", metavar="CONFIG=VALUES_CSV")
     args = ap.parse_args(argv)
     try:
@@ -140,13 +142,14 @@ def main(argv=None):
                 f"blocks (pixel_pair, ota, cap_array) are extracted and the others (col_bias, bias_gen, the "
                 f"comparator) schematics; the rows named after a block judge that block extracted with the "
                 f"rest as schematics.\n\n{table(configs, pending_rows())}\n{END}")
-        if args.readme:
-            text = open(args.readme).read()
+        for path in args.readme:
+            text = open(path).read()
             if text.count(BEGIN) != 1 or text.count(END) != 1:
-                raise ValueError(f"{args.readme}: needs one {BEGIN} and one {END}")
-            text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: body, text, flags=re.S)
-            open(args.readme, "w").write(text)
-        else:
+                raise ValueError(f"{path}: needs one {BEGIN} and one {END}")
+        for path in args.readme:
+            text = re.sub(re.escape(BEGIN) + ".*?" + re.escape(END), lambda _: body, open(path).read(), flags=re.S)
+            open(path, "w").write(text)
+        if not args.readme:
             print(body)
     except (OSError, ValueError, KeyError, tomllib.TOMLDecodeError) as error:
         print(f"results_table: {error}", file=sys.stderr)
