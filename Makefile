@@ -13,7 +13,7 @@
 #   make counter-fault    applies each planted logic fault to a copy and shows that counter-tb catches it
 #   make counter-flow     col_logic through the stock OpenROAD flow (build/flow, 2 cores, about 2 minutes);
 #                         prints route_violations, setup_slack_ns, hold_slack_ns (signoff bench counter_flow)
-#   make counter-flow-png the routed col_logic's picture, flow/col_logic/layout.png (after counter-flow)
+#   make counter-flow-png the routed col_logic's picture, doc/col_logic_layout.png (after counter-flow)
 #   make comparator-case  tests/cases/comparator_counter.sp in plain ngspice at tt (CORNER=ss_cold ...)
 #   make comparator-corners  the same deck at tt, ss_cold, ss_hot and ff_hot
 #   make gds              the drawn blocks' GDS (build/gds) from layout/*.tcl in batch Magic
@@ -107,7 +107,7 @@ counter-flow:
 counter-flow-png:
 	@test -s $(BUILD)/flow/results/sky130hd/col_logic/base/6_final.gds || { echo "no routed col_logic: make counter-flow" >&2; exit 1; }
 	klayout -zz -r flow/layout_png.py -rd gds=$(BUILD)/flow/results/sky130hd/col_logic/base/6_final.gds \
-	    -rd png=flow/col_logic/layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
+	    -rd png=doc/col_logic_layout.png -rd lyp=$(PDK_ROOT)/sky130A/libs.tech/klayout/tech/sky130A.lyp
 
 # ---- comparator with the counter in d_cosim ----
 CORNER ?= tt

@@ -1,0 +1,208 @@
+# Aldlume column readout channel: datasheet
+
+Aldlume is one column of a low-light CMOS image sensor readout on SKY130: a 4T pixel pair, the
+follower's current source, a switched-capacitor column amplifier at gain 64 or 1, and a
+single-slope converter whose 10-bit up/down counter does correlated double sampling (CDS) in the
+digital domain, with an output latch and a token readout select. You get about one electron a
+count at gain 64 and a read noise near 2 e- rms.
+
+Every figure below names where it comes from: **extracted** (a drawn block's extracted
+netlist), **schematic** (one or more blocks of the bench are hand-written SPICE), or **model**
+(the Python model of errors and noise, fitted at each corner to block simulations made in the same
+run). ngspice has no periodic noise analysis and its devices are silent in a transient, so every
+read-noise figure is an estimate from .noise and says so.
+
+## Functions and modes
+
+| Function | What you get |
+|---|---|
+| Pixel pair | two 4T pixels (A and B) sharing one column contact; thin-oxide PMOS followers in one n-well tied to the column line, so they have no body effect; row select active low |
+| Follower current source (col_bias) | 2 uA into the column line; its gates sample VBP while SMP is high and hold it for the rest of the line; CUT cuts the source off the line around the transfer |
+| Column amplifier (col_amp = ota + cap_array) | inverting switched-capacitor gain of 64 (G64 high) or 1 (G64 low) from the column line to VAMP, referred to VREF; auto-zeroed while AZ1 is high |
+| Comparator | two continuous-time stages, input and reference nodes auto-zeroed while AZ2 is high; decides with its summing node at its auto-zero level in both conversions |
+| Counter (col_counter, in col_logic) | counts down through the reset ramp and up through the signal ramp until the synchronised comparator falls; the code is signal minus reset, two's complement, clamped at -512 and 511 |
+| Output latch and readout (col_logic) | holds a line's code while the next line converts; the column that holds the token puts its code on the shared bus |
+| Bias generator (bias_gen) | mirrors a 1 uA reference into VBP, VBPC, VBN, VBNC for every block |
+
+| Mode | Setting | Use |
+|---|---|---|
+| Gain 64 | G64 high | low light: about 1.0 e- a count at 3 mV a count |
+| Gain 1 | G64 low | bright scenes: about 64 e- a count; CG1 (459 fF) loads VAMP for the loop's phase margin |
+| Line's ramps | 64-count reset ramp, 256-count signal ramp, 3 mV a count | the specification's conversion; codes 0 to about 237 above dark |
+| Full 10-bit range | a 512-count signal ramp at 1.5 mV a count | every positive code of the counter; recorded on the model only (see Linearity) |
+
+## Ports
+
+| Block | Port | Direction | Level, range | What it is |
+|---|---|---|---|---|
+| pixel_pair | COL | out | 0.6 to 1.0 V at the dark level | the column line (follower sources through the row selects); also the n-well |
+| | PDA, PDB | in | at or above FD's reset level | the photodiodes (TX's source) |
+| | TXA, TXB | in | -0.3 V off, AVDD on | transfer gates |
+| | RSTA, RSTB | in | -0.3 V off, AVDD on | reset gates |
+| | RSA_N, RSB_N | in | -0.3 V on, the filtered off rail off | row selects, active low |
+| | VRST | in | 0.12 V (0.10 to 0.15) | reset level of FD |
+| | AGND | supply | 0 V | followers' drains, substrate |
+| col_bias | COL | out | | source into the column line |
+| | VBP, VBPC | in | from bias_gen | VBP sampled; VBPC not used |
+| | SMP | in | AVDD: sample | samples VBP onto the held gates |
+| | CUT | in | AVDD: cut | opens the source off the column line |
+| | AVDD, AGND | supply | 1.62 to 1.98 V | |
+| bias_gen | IREF | in | 1 uA from 200 Mohm or more | the reference current |
+| | VBP, VBPC, VBN, VBNC | out | | 1 uA a unit device (bias rows) |
+| | AVDD, AGND | supply | | |
+| col_amp | VIN | in | the column line | through 64 Cu |
+| | OUT (VAMP) | out | 0.50 to 1.25 V | the amplifier's output |
+| | VREF | in | 0.55 V from 500 ohm or less | reference; parks the unused feedback units |
+| | AZ1 | in | AVDD: auto-zero | closes OUT to INN |
+| | G64 | in | AVDD: gain 64 | |
+| | VBP, VBPC, VBN, VBNC | in | from bias_gen | VBN not used |
+| | AVDD, AGND | supply | | |
+| comparator | VAMP | in | 0.50 to 1.25 V | the amplifier's output |
+| | RAMP | in | 45 mV above its auto-zero level at each ramp's start, falling 3 mV a count | from a buffer of 1 kohm or less |
+| | AZ2 | in | AVDD: auto-zero | |
+| | CMP | out | DVDD levels | high while the ramp is above the crossing |
+| | VBP, VBN | in | from bias_gen | |
+| | AVDD, AGND, DVDD, DGND | supply | | |
+
+The logic's ports (col_logic) are in the section on the column logic.
+
+## Line timing
+
+One line takes 12 us (1200 periods of the 100 MHz column clock). The bench's timing generator
+is benches/inc/line_timing.inc.
+
+| t (us) | Event | Why |
+|---|---|---|
+| 0.00 to 11.90 | RS on (row select) | |
+| 0.01 to 0.05 | counter reset (rst_n low) | |
+| 0.00 to 1.90 | SMP high: col_bias samples VBP | opens 0.5 us before AZ1, so the line settles from the switch's charge |
+| 0.00 to 2.40 | AZ1 closed | 2.0 us after RST falls: the line has settled to within a count |
+| 0.00 to 3.40 | AZ2 closed | 1 us after AZ1 opens: AZ2 stores most of AZ1's step |
+| 0.10 to 0.40 | RST high: FD reset | |
+| 4.40 to 5.04 | reset ramp, 64 counts; counter counts down | |
+| 5.18 to 5.32 | CUT high | the source cannot slew the line while TX holds the follower off |
+| 5.20 to 5.30 | TX high: transfer | 0.1 us |
+| 7.90 to 10.46 | signal ramp, 256 counts; counter counts up | 2.6 us after TX: the amplifier has settled to within a count |
+| 10.5 to 12.0 | code held, loaded into the output latch | |
+
+The column clock runs only during the two ramps (320 of 1200 periods), which keeps the counter's
+power within its budget.
+
+## Conditions of use
+
+| Item | Condition |
+|---|---|
+| AVDD, DVDD | 1.62 to 1.98 V, separate pins and grounds (AGND, DGND) |
+| Temperature | -20 to 85 C |
+| IREF | 1 uA into bias_gen's IREF, from a source of 200 Mohm or more |
+| VREF | 0.55 V from a buffer of 500 ohm or less, with 10 pF at the column |
+| VRST | 0.12 V (0.10 to 0.15); TX and RST low at -0.3 V; the row select's on level -0.3 V |
+| Row-select off rail | the chip's rail for the off row-select gates of a column, at or near AVDD in DC, with AVDD's ripple at 1 MHz attenuated by **at least 30 dB** (the benches use two RC sections, about 56 dB). Supply rejection at tt against that attenuation (tools/rail_sweep.sh; pixel pair, OTA and array extracted): 47.4 dB with a quiet rail, 44.6 dB at 40 dB, 39.8 dB at 30 dB, 32.0 dB at 20 dB (below the 34 dB limit), 12.9 dB with the gates on AVDD itself |
+| RAMP | 3 mV a count (0.3 V/us), 45 mV above its auto-zero level at each ramp's start, from 1 kohm or less |
+| Column clock | 100 MHz, only during the two ramps |
+| Column line | up to 240 pixel pairs (480 rows) and 0.3 pF of wire, as benched |
+
+## Figures
+
+<!-- results begin -->
+<!-- results end -->
+
+## Figures of the model at each corner
+
+The model's own figures, printed by its bench in the same run (rows model_agreement and
+model_code above), are in doc/model_records.md with the records too long for CI. Its read noise
+composes three block simulations: the pixel's follower on its column line (pixel pair, col_bias,
+bias_gen, column load, with the amplifier and comparator as its load), the amplifier at gain 64
+(with the front end's admittance at its input and the comparator as its load) and the comparator's
+first stage; the whole chain's .noise run at the same corner is the reference.
+
+## Curves
+
+Each is made by tools/datasheet_plots.py (`make datasheet-plots`) from the run's values and the
+model's records.
+
+| Curve | File | From |
+|---|---|---|
+| Read-noise spectrum at tt referred to FD, by block, with the whole chain's; block shares after CDS at each corner | ![spectrum](read_noise_spectrum.png) | model; the chain's curve is the transistors' .noise |
+| DNL and INL at tt, gain 64 and gain 1 | ![linearity](linearity.png) | model |
+| Photon transfer curve at tt | ![ptc](ptc.png) | model frames, measured by model/ptc.py |
+| Codes of one pixel over 100000 frames at tt, dark and 20 e- | ![histogram](histogram.png) | model |
+| OTA phase margin at gain 1 and of the auto-zero loop across the corners | ![pm](phase_margin.png) | extracted OTA and array, schematic bias |
+| Layouts | ![pixel pair](pixel_pair_layout.png) ![ota](ota_layout.png) ![cap array](cap_array_layout.png) ![col_logic](col_logic_layout.png) | layout/*.tcl (Magic); col_logic from the stock flow (make counter-flow-png) |
+
+## The column logic (col_logic)
+
+col_logic (rtl/col_logic.sv, synthesisable SystemVerilog) holds the counter, a 10-bit held code
+and a one-flop read token. During each ramp the counter counts down, then up, until the
+synchronised comparator falls, so each line leaves signal minus reset in two's complement. At
+the line's end, with the column clock stopped, the rising edge of `load` copies the count into
+the held code. You then clear the counter with `clr_n` before the next reset ramp; the held code
+stays while the next line converts.
+
+You read a row by putting a one-cycle pulse on column 0's `tok_in`. The `rclk` edge that samples
+it selects column 0, and each later edge passes the token one column on. While a column holds
+the token its `dout` carries its held code, otherwise 0; you OR all columns' `dout` and sample
+the result at the next `rclk` edge. The last column's `tok_out` tells you that the row is done.
+The bus is a gated output that the chip ORs, not a three-state bus: the stock flow maps no
+three-state driver for sky130_fd_sc_hd.
+
+| Port | Dir | Width | Timed by | Function |
+|---|---|---|---|---|
+| clk | in | 1 | | column clock, 100 MHz, only during the two ramps |
+| rst_n | in | 1 | async | resets the counter, the held code and the token; active low; release it with the clocks stopped |
+| clr_n | in | 1 | async | clears the counter only; low once a line before the reset ramp (the line timing's counter reset, 0.01 to 0.05 us) |
+| cmp | in | 1 | async | the comparator's output, through a two-flop synchroniser (two edges of latency in both windows; cancels in CDS) |
+| up | in | 1 | clk | 0: reset ramp, count down; 1: signal ramp, count up |
+| en | in | 1 | clk | count window |
+| load | in | 1 | own edge | its rising edge copies the count into the held code, at the line's end with clk stopped |
+| rclk | in | 1 | | read clock shared by the columns, 100 MHz |
+| tok_in | in | 1 | rclk | token from the previous column; on column 0, the chip's one-cycle start pulse |
+| tok_out | out | 1 | rclk | token to the next column; from the last column, row done |
+| dout[9:0] | out | 10 | rclk | the held code while the column holds the token, else 0 |
+
+| Parameter | Condition | Value | Source |
+|---|---|---|---|
+| clk, rclk | | 100 MHz | flow/col_logic/constraint.sdc |
+| Setup slack, worst | slow (ss, -40 C, 1.60 V), rclk to tok_out, 5% derate | 1.195 ns | counter_flow, routed layout (flow's extraction) |
+| Setup slack | fast (ff, -40 C, 1.95 V) | 2.302 ns | counter_flow |
+| Hold slack, worst | fast, tok_in to the token flop | 0.179 ns | counter_flow |
+| Hold slack | slow | 0.467 ns | counter_flow |
+| Counter's setup slack | slow | 3.55 ns | counter_flow |
+| rclk to dout | slow | 1.68 ns | counter_flow |
+| Router violations | | 0 | counter_flow |
+| Cells, area | routed | 127 cells (26 flip-flops) and 31 taps, 1518 um^2, die 55.6 x 55.6 um | the flow's reports |
+| Clock energy | token flop; held code | 47 fJ an rclk cycle; 0.47 pJ a line | the kit's Liberty, an estimate, not a run |
+
+The power bench (row power) simulates the counter's cells alone; the held code and the token add
+about 0.04 uW and, with rclk running all line, 4.7 uW (the Liberty estimate above), which the
+run does not include. The flow's figures are from the run named in the Figures section
+(rows counter_route, counter_setup, counter_hold); the table above gives the corners and paths
+from that same flow run's reports.
+
+## Measuring conversion gain with the photon transfer curve
+
+model/ptc.py measures conversion gain from frame files, one npz file an exposure (model/frames.py:
+codes, the exposure in electrons, the corner, one count referred to the column line in uV, the
+highest code, the seed). For each exposure it takes the mean code less the dark exposure's, and
+the temporal variance from differences of frame pairs, which removes each pixel's fixed offset
+and gain. It fits variance = signal / K + sigma_0^2 by weighted least squares: K is electrons a
+count, CG = (one count at the column line) / K, and the read noise is the dark exposure's
+temporal noise times K, quantisation included.
+
+| Command or figure | What it does |
+|---|---|
+| `python3 model/ptc.py FILE_OR_FOLDER... [--plot PNG]` | measures K, CG and read noise from frame files; exit 1 with one `Error: ptc: ...` line on a bad input |
+| `ptc.e_per_count`, `ptc.e_per_count_sigma` | K in e- a count, and its 1-sigma fit uncertainty |
+| `ptc.cg_uv_per_e`, `ptc.cg_uv_per_e_sigma` | conversion gain at the column line in uV/e-, and its uncertainty |
+| `ptc.read_noise_e`, `ptc.read_noise_e_sigma` | dark temporal noise times K, e- rms, quantisation included |
+| `ptc.fit_chi2_per_dof` | fit quality; above 1, the uncertainties are scaled up by its square root |
+| `ptc.exposures_used`, `ptc.exposures_clipped` | exposures in the fit (dark included); those left out for a code at or above the highest code |
+| `make model-records` | writes the model's frames at each corner (build/records/CORNER/frames/) and measures them |
+
+The model's frames carry Poisson light and dark current, the model's temporal noise, each pixel's
+gain and offset from the model's mismatch runs, and integer codes. doc/model_records.md gives the
+measured CG against the model's own at each corner.
+
+## What was not run
+
+(see below)
