@@ -1,8 +1,11 @@
-* bias: bias_gen's four lines against their contract, each loaded by one unit at its working point
+* Bias generator against its contract
+
 .param vdd=1.8 dvdd=1.8
+* Include
 .include inc/supplies.inc
 .include inc/bias.inc
-* A unit sink under a unit cascode, into a 1 V node; a unit source under a cascode, from a 0.6 V node.
+* Loads: one unit on each line
+* sink under a cascode into 1 V; source from 0.6 V
 XNS nsd vbn agnd agnd sky130_fd_pr__nfet_01v8 w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XNC nout vbnc nsd agnd sky130_fd_pr__nfet_01v8 w=8 l=1 ad=2.32 as=2.32 pd=16.58 ps=16.58
 Vnout nout 0 1.0

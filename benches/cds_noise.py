@@ -1,34 +1,9 @@
 #!/usr/bin/env python3
 """Read noise of the column chain with CDS, from ngspice .noise spectra.
 
-The deck runs .noise from an AC current into FD to the comparator's first-stage output, with
-each device's contribution, and writes the noise plot as an ASCII raw file. The noise that a
-conversion sees is the output's, at the decision point; correlated double sampling with the
-two decisions T_cds apart weights its power by 4 sin^2(pi f T_cds); the settled signal reaches
-the output with the chain's own gain G_e in V/e-. So
-
-    N = sqrt( integral S_out(f) 4 sin^2(pi f T_cds) df ) / G_e.
-
-G_e comes from the same plot: onoise / inoise is |V_out / I_FD|, and a current i into FD is a
-charge i / (j 2 pi f), so G_e = |V_out / I_FD| 2 pi f_ref e at f_ref = 30 kHz, where the chain
-is settled: above the poles of the weakly conducting switches that hold its floating nodes
-(design review R5: at most a few hundred Hz) and far below its bandwidth.
-The weight oscillates with period 1/T_cds, far faster than log-spaced points can follow above
-about 1 MHz, so each interval [f1, f2] takes the weight's exact integral,
-
-    W = 2 (f2 - f1) - (sin(2 pi f2 T) - sin(2 pi f1 T)) / (pi T),
-
-times the mean of S_out at its two ends (S_out is smooth in f, the weight is not).
-Each device's share comes the same way from its own output density; the shares are summed by
-block, and their powers add up to the total.
-
-The chain's bandwidth from FD, chain_bw_khz, is where |G(f)| / |G(30 kHz)| first falls below
-1/sqrt(2) above 30 kHz.
-
-The follower's 1/f share against the sizing script (design review V3): the share of pixel A's
-follower's flicker component (the pfet_01v8 with its gate on FDA in the run's netlist), siz_chain_e, and model/sf_sizing.py's prediction for the same
-pixel at the corner's process and temperature, siz_predicted_e, with alpha_CDS taken over this
-chain's own transfer |G(f) / G(30 kHz)|^2; siz_error_pct = |predicted / chain - 1| x 100.
+The output's noise power is weighted by 4 sin^2(pi f T_cds), integrated, and referred to FD by the
+chain's own gain in V/e-; the method is in the design notes, The benches and how read noise is
+estimated.
 
 Usage: cds_noise.py RAW [RAW2] [--tcds S] [--siz]
 Prints noise_e, gain_uv_per_e (G_e), chain_bw_khz, noise_<block>_e for each block, with a second

@@ -1,38 +1,24 @@
-* Whole column on transistors: four lines converted, the counter in d_cosim
-* Lines of 12 us (inc/line_timing.inc), pixel A read in each: line 0 settles the column (dark, not
-* judged), line 1 dark, line 2 200 e-, line 3 20 e-. Every analog block is transistors
-* (inc/column.inc); the counter is rtl/col_counter.sv in Icarus (inc/counter_cosim.inc).
-* The prediction comes from measurements of its own at this corner, not from the judged waveform:
-*   CG from fixture cg (the next column's pixel, col_bias, load and input capacitance, on the same
-*   row lines): dV_COL across the transfer of 200 e- less that of 0 e-, over 200;
-*   G from fixture g (a column amplifier with its comparator, VIN through the column's impedance):
-*   a small settled step at gain 64 (line 1) and gain 1 (line 2), read where no ramp moves;
-*   P = 200 CG G / 3 mV; code_error_pct = |(code_200 - code_dark) - P| / P x 100.
-* Fine codes: each conversion's CMP fall against its count window's first clock edge, in counts;
-* the line's fine code is signal less reset. The 20 e- line is judged on them, to a fraction of a
-* count: code_error_20e_pct = |(fine_20 - fine_dark) - P / 10| / (P / 10) x 100; fine_check_counts,
-* the largest gap between a line's fine code and the counter's, shows the reads right.
-* Also printed (design review): code_dark (R4, R9, R11), col_drift_counts (R3), az1_step_mv (R4),
-* vamp_max_200_v (R8: VAMP's highest from the 200 e- line's signal ramp on, the range the converted
-* signal needs; the amplifier's excursion after TX is the amp_recovery case's), gain64 and gain1
-* (second review, case 1).
+* Whole column on transistors: four lines, the counter in d_cosim
 
 .param vdd=1.8 dvdd=1.8
-* gmin 1 pS would add about 3 counts of false dark pedestal through FD's junctions
+* Options
+* gmin 1 fS: the default 1 pS is a false 3-count pedestal on FD
 .option gmin=1e-15
 
 * Include
 .include inc/column.inc
 .include inc/counter_cosim.inc
 
-* Photodiode of pixel A: 200 e- in line 2, 20 e- in line 3
+* Photodiode of pixel A
+* 200 e- in line 2, 20 e- in line 3
 Xpd2 pda xpix.fda agnd photodiode n_e=200 t_line=24u
 Xpd3 pda xpix.fda agnd photodiode n_e=20 t_line=36u
 
 * Counter
 Xcnt clk rst_n cmp up en c0 c1 c2 c3 c4 c5 c6 c7 c8 c9 code counter_cosim
 
-* Fixture cg: the next column's pixel on the same row lines, 0 e- in line 1, 200 e- in line 2
+* Fixture cg: CG from the next column
+* same row lines; 0 e- in line 1, 200 e- in line 2
 Xpixc colc pdac pdbc txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
 Xcbc colc vbp vbpc smp cut avdd agnd col_bias
 Xloadc colc vrsoff vtxoff vrstoff vrst vpd agnd column_load
@@ -40,7 +26,8 @@ XCinc colc agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 Xpdc pdac xpixc.fda agnd photodiode n_e=200 t_line=24u
 Rpdbc vpd pdbc 1meg
 
-* Fixture g: amplifier and comparator, VIN through 40 kohm and 2.5 pF (the column line);
+* Fixture g: G from a third amplifier
+* VIN through the column line's 40 kohm, 2.5 pF
 * -2 mV at gain 64 in line 1, -100 mV at gain 1 in line 2
 Vving vin_src 0 pwl(0 1.1 17.2u 1.1 17.21u 1.098 23.9u 1.098 23.91u 1.1 29.2u 1.1 29.21u 1.0 35.9u 1.0 35.91u 1.1)
 Rving vin_src ving 40k
@@ -57,11 +44,11 @@ tran 1n 48u
 set ok = 1
 meas tran dv find v(dvdd) at=1u
 let half = dv / 2
-* codes, 1 us after each signal window closes
+* codes, 1 us after each signal window
 meas tran code_dark find v(code) at=23.5u
 meas tran code_200 find v(code) at=35.5u
 meas tran code_20 find v(code) at=47.5u
-* CMP falls: reset and signal conversions of lines 1 to 3
+* CMP falls, lines 1 to 3
 meas tran tr1 when v(cmp)=$&half fall=1 from=16.401u to=17.041u
 meas tran ts1 when v(cmp)=$&half fall=1 from=19.901u to=22.461u
 meas tran tr2 when v(cmp)=$&half fall=1 from=28.401u to=29.041u
@@ -82,7 +69,7 @@ meas tran g2a find v(vampg) at=27.35u
 meas tran g2b find v(vampg) at=31.85u
 meas tran v2a find v(ving) at=27.35u
 meas tran v2b find v(ving) at=31.85u
-* design review figures on line 1 (dark) and line 2 (200 e-)
+* review figures, lines 1 and 2
 meas tran col_az1 find v(col) at=14.4u
 meas tran vamp_az1a find v(vamp) at=14.39u
 meas tran vamp_az1b find v(vamp) at=15.39u
@@ -112,7 +99,7 @@ if $ok = 1
   let gain1 = -(g2b - g2a) / (v2b - v2a)
   let p_counts = 200 * cg_uv_per_e * 1e-6 * gain64 / 3e-3
   let e_per_count = 3e-3 / gain64 / (cg_uv_per_e * 1e-6)
-  * fine codes: window edges at 12 k + 4.405 us and 12 k + 7.905 us, 10 ns a count
+  * fine codes: 10 ns a count from each window's first edge
   let fine_dark = ((ts1 - 19.905u) - (tr1 - 16.405u)) / 10n
   let fine_200 = ((ts2 - 31.905u) - (tr2 - 28.405u)) / 10n
   let fine_20 = ((ts3 - 43.905u) - (tr3 - 40.405u)) / 10n
@@ -123,7 +110,7 @@ if $ok = 1
   let code_diff_20 = code_20 - code_dark
   let fine_diff_20 = fine_20 - fine_dark
   let code_error_20e_pct = abs(fine_diff_20 - p_counts / 10) / (p_counts / 10) * 100
-  * the fine codes against the counter's own: within a count and a half, or a read is wrong
+  * fine codes within 1.5 counts of the counter's
   let fine_check_counts = max(abs(code_dark - fine_dark), max(abs(code_200 - fine_200), abs(code_20 - fine_20)))
   let col_drift_counts = abs(col_cross - col_az1) * gain64 / 3e-3
   let az1_step_mv = (vamp_az1b - vamp_az1a) * 1000

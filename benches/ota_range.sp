@@ -1,7 +1,5 @@
-* OTA output range at gain 64 (design review R8)
-* vamp_top_v, vamp_bottom_v: OUT's range over which the amplifier's incremental gain at gain 64,
-* G / (1 + 70 / A), stays within 1% of its value at OUT = 0.55 V; A from a DC sweep of the OTA
-* open loop, INN swept through its balance.
+* OTA output range at gain 64
+
 .param vdd=1.8 dvdd=1.8
 
 * Include
@@ -35,8 +33,7 @@ if aref < 1
   echo "ERROR: the open-loop copy's gain at 0.55 V not found"
   quit 1
 end
-* the incremental gain at gain 64 (noise gain about 70) falls 1% below its value at 0.55 V
-* where 1/A = 1/aref + 0.01/70
+* 1 % below the gain at 0.55 V, noise gain 70
 let thr = 1/(1/aref + 0.01/70)
 let vtop = 0
 let vbot = 0

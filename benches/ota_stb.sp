@@ -1,26 +1,7 @@
-* ota_stb: the column amplifier's loop at gain 1, phase margin by Tian's method
-*
-* The loop is broken between the OTA's output (node oa) and cap_array's OUT (node vamp): a 0 V source
-* Vprb (vamp - oa) and a current source Iprb (into oa) inject in two AC runs, a voltage and then a
-* current (M. Tian et al., "Striving for Small-Signal Stability", the two-injection return ratio):
-*   Tv = -v(oa)/v(vamp)                  (voltage injection)
-*   Ti = -(1 + i(Vprb))/i(Vprb)          (current injection, 1 A into oa)
-*   T  = (Tv Ti - 1)/(Tv + Ti + 2)       phase margin = 180 + phase(T) where |T| = 1
-* Gain 1 (G64 low), AZ1 open: the row's case, since gain 1 has the largest feedback factor.
-* Loads as in the column: VAMP carries the comparator's input, VIN is driven through the column
-* line's own impedance, VREF through its buffer's.
-* INN would float with AZ1 open (design review R5): the AZ1 switch itself holds it, its gate biased
-* into weak conduction at about 30 Gohm (found below by bisection over operating points): with the
-* 1.27 pF of feedback at gain 1 a pole near 4 Hz, six decades below the crossover.
-*
-* Figures: pm_deg (row pm_gain1, min 60), ugf_gain1_mhz, a0_db (the OTA's own gain, loaded, at
-* 10 Hz), tail_vsd_v (tail source's V_SD, design review R2), hold_gohm, tian_check_pm_deg (the formula on a known loop, below), and from a second copy of the
-* amplifier at gain 64: pm_gain64_deg (above 90 deg: the column's RC behind the 64 Cu gives the
-* feedback factor a zero) and ugf_gain64_mhz; from two more copies with AZ1 closed (design review
-* V1), pm_az_g64_deg, pm_az_g1_deg and the lower of the two, pm_az_deg.
-* The output range (R8) is the bench ota_range: its DC sweeps take minutes a corner beside these
-* copies' comparators.
+* Column amplifier loop gain: phase margins by Tian's method
+
 .param vdd=1.8 dvdd=1.8
+* Include
 .include inc/supplies.inc
 .include inc/bias.inc
 .include inc/amp_vref.inc
@@ -28,16 +9,13 @@
 .include ../spice/comparator.sp
 .include ../spice/bias_gen.sp
 
-* --- The amplifier at gain 1, loop broken at the OTA's output.
+* DUT: gain 1, loop broken at the OTA's output
 XOTA vref inn oa vbp vbpc vbn vbnc avdd agnd ota
 Vprb vamp oa dc 0 ac 1
 Iprb 0 oa dc 0 ac 0
 XCAP vin inn vamp vref az1 g64 avdd agnd cap_array
 
-* The comparator on VAMP, auto-zeroing (AZ2 high), as while the amplifier settles after AZ1 opens:
-* its summing node X is tied to its auto-zero level, so VAMP sees Cs (27 fF) to a low impedance.
-* With AZ2 open VAMP sees Cs in series with X's other 30 fF or so, about half the load.
-* RAMP at its auto-zero level through the ramp buffer's 1 kohm; AZ2 through a 2 kohm driver.
+* Comparator auto-zeroing: VAMP's load after AZ1
 XCMP vamp ramp az2 cmp vbp vbn avdd agnd dvdd dgnd comparator
 .param ramp_az=1.0
 Vramp_src ramp_src 0 dc {ramp_az}
@@ -45,22 +23,21 @@ Rramp_drv ramp_src ramp 1k
 Vaz2_src az2_src 0 dc {vdd}
 Raz2_drv az2_src az2 2k
 
-* Column line (bench-side estimate): the follower's output resistance 1/gm_SF, about 100 kohm, and
-* the line's other loads (239 n-wells, wire), about 2 pF; COL at its working level, 1.3 V.
+* Column line estimate: 1/gm_SF and 2 pF
 .param vcol=1.3
 Vcol_src col_src 0 dc {vcol}
 Rcol col_src vin 100k
 Ccol vin agnd 2p
 
-* Controls through a 2 kohm driver: G64 low (gain 1); AZ1 at the hold level found below.
+* Controls, 2 kohm
+* AZ1 at the hold level (R5)
 .param az1_hold=0.75
 Vg64_src g64_src 0 dc 0
 Rg64_drv g64_src g64 2k
 Vaz1_src az1_src 0 dc {az1_hold}
 Raz1_drv az1_src az1 2k
 
-* --- The same loop at gain 64 (G64 high), broken the same way: its phase margin (the noise gain,
-* design review R6, is read closed-loop by the read_noise bench).
+* Gain-64 copy
 XOTA64 vref inn64 oa64 vbp vbpc vbn vbnc avdd agnd ota
 Vprb64 vamp64 oa64 dc 0 ac 1
 Iprb64 0 oa64 dc 0 ac 0
@@ -71,9 +48,7 @@ Ccol64 vin64 agnd 2p
 Vg64h_src g64h_src 0 dc {vdd}
 Rg64h_drv g64h_src g64h 2k
 
-* --- The auto-zero loop (design review V1): AZ1 closed, the OTA in unity feedback through cap_array's
-* AZ1 switch, broken the same way; at gain 64 (the line's case) and at gain 1. AZ2 is high as well, as
-* it is while AZ1 is.
+* Auto-zero loop copies, gain 64 and 1 (V1)
 XOTAZ vref innz oaz vbp vbpc vbn vbnc avdd agnd ota
 Vprbz vampz oaz dc 0 ac 1
 Iprbz 0 oaz dc 0 ac 0
@@ -91,16 +66,13 @@ Ccolz1 vinz1 agnd 2p
 Vaz1on_src az1on_src 0 dc {vdd}
 Raz1on_drv az1on_src az1on 2k
 
-* The gain-64 copy's AZ1 sits at the hold level, near a logic threshold: its derived controls are set
-* as they stand with AZ1 open (AZ1B high, CG1 off: LB low, LN high).
+* Derived controls as with AZ1 open
+* AZ1 held near a logic threshold
 Vaz1b64 xcap64.az1b 0 dc {vdd}
 Vlb64 xcap64.lb 0 dc 0
 Vln64 xcap64.ln 0 dc {vdd}
 
-* --- Known loop for the formula (bench-side, ideal): T = gm^2 Rc/(1 + s Rc Cc) x Rab/(1 + s Rab Cab),
-* Rab = 12k || 60k = 10 kohm, Cab = 0.1 pF, gm = 1 mS, Rc = 100 kohm, Cc = 10 pF, and unequal
-* impedances on the two sides of its break. By hand (numpy, 2e6 points from 1 kHz to 10 GHz): |T| = 1 at
-* 125.12 MHz, phase margin 51.90 deg. The deck gives pm_deg only if it finds that within 0.5 deg.
+* Known loop for the formula: PM 51.90 deg at 125.12 MHz
 Gref2 rc 0 rb 0 1m
 Rrefc rc 0 100k
 Crefc rc 0 10p
@@ -112,19 +84,19 @@ Crefb rb 0 0.05p
 Vrprb rb ra dc 0 ac 1
 Irprb 0 ra dc 0 ac 0
 
-* replica of the AZ1 switch, for its resistance: a drawn cap_array's devices have no schematic names
+* Replica of the AZ1 switch
+* extracted devices have no schematic names
 Erep_d rep_d 0 vamp 0 1
 Erep_g rep_g 0 az1 0 1
 Erep_s rep_s 0 inn 0 1
 Xrep_az rep_d rep_g rep_s agnd sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.24 as=0.24 pd=2.26 ps=2.26
 
-* ngspice's default gmin (1 pS across every junction) would leak pA from INN through the hold and
-* move VAMP's operating point by tens of mV; 1 fS leaves the kit's own junction currents.
+* Options
+* gmin 1 fS: the default leaks pA from INN through the hold
 .option gmin=1e-15
 .control
 set num_threads=1
-* Hold INN: set the AZ1 switch's channel conductance (gds at the operating point, on its replica) near 1/(30 Gohm)
-* by bisection of its gate level between 0.3 V and 1.3 V (gds rises with the gate).
+* INN held near 30 Gohm: bisection of the gate level
 let vlo = 0.3
 let vhi = 1.3
 let k = 0
@@ -156,10 +128,11 @@ echo "tail_vsd_v = $&vsd_tail"
 let inn_off_mv = (v(inn) - v(vref))*1000
 echo "op: vamp = $&v(vamp) V, inn - vref = $&inn_off_mv mV, az1 gate = $&vg V"
 
-* Run 1: voltage injection (its plot's name is kept: ngspice numbers plots across analyses).
+* run 1: voltage injection
+* keep its plot's name: ngspice renumbers plots
 ac dec 40 10 10g
 set pv = $curplot
-* Run 2: current injection.
+* run 2: current injection
 alter @vprb[acmag] = 0
 alter @iprb[acmag] = 1
 alter @vprb64[acmag] = 0

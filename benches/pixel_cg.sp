@@ -1,32 +1,14 @@
-* pixel_cg: conversion gain at the follower output (COL), transient, two lines
-*
-* The selected pixel (A of one pixel_pair) with col_bias, the column load (wire and 239
-* unselected pairs) and the column amplifier's input load, biased from bias_gen through the
-* bench's reference current, on supplies with package impedance. Two runs of one line each,
-* every one after its own reset: 0 e- and 200 e- through the transfer gate.
-*   CG = (dV_COL(0 e-) - dV_COL(200 e-)) / 200, dV_COL = V(7.90 us) - V(5.50 us),
-* i.e. across the transfer, as the CDS of the channel takes it (the architecture's timing).
-* Also printed: the follower gain (dV_COL / dV_FD of the packet), FD's reset level and COL's
-* level before the transfer, I_SF and V_SD of col_bias there (design review R1: the figures at
-* ss_cold are its run), the dark pedestal at COL after the transfer of 0 e- (uV, and in counts
-* of 3 mV / 64), and COL's settling time constant after TX falls.
-* Controls reach the pixel through 5 kohm row drivers with 10 ns edges (a row driver across the
-* array); TX, RST and the row select's on level -0.3 V (R9: every device on FD held off with its
-* gate at least 0.15 V below both terminals; FD sits at 0.07 to 0.09 V). RST is high from the
-* start and falls at 0.4 us: the operating point then has COL near this line's level, as the
-* previous row leaves it on a sensor. Each run is 8 us, to 2.2 us after TX falls (TX high 5.6 to
-* 5.7 us, col_bias cut 5.58 to 5.72 us, as in the column).
-* The pair is its schematic, or its extracted layout where it is drawn; the photodiode model
-* senses FD as xpix.fda, a net labelled in the layout.
+* Conversion gain at the column line
 
 .param vdd=1.8 dvdd=1.8
-* ngspice puts gmin (1 pS by default) across every junction: on FD's three (TX's two sides, the
-* photodiode model tying PD to FD, and RST's drain) that is 0.26 pA at 85 mV, more than the kit's
-* own junction leakage below 85 C, and it would show as a dark pedestal of about 3 counts that
-* the silicon does not have. 1 fS keeps it out; the kit's junction and channel leakage stay in.
+* Options
+* gmin 1 fS: the default 1 pS is a false 3-count pedestal on FD
 .option gmin=1e-15
+* Parameters
 .param npkt=0
+* off levels -0.3 V: FD's gates held off (R9)
 .param vrst=0.12 tx_lo=-0.3 rst_lo=-0.3 rs_on=-0.3
+* Include
 .include inc/supplies.inc
 .include inc/bias.inc
 .include inc/photodiode.inc
@@ -34,21 +16,20 @@
 .include ../spice/col_bias.sp
 .include ../spice/bias_gen.sp
 
-* ---- the IP on the column line
+* DUT
 Xpix col pda pdb txa txb rsta rstb rsa_n rsb_n vrst agnd pixel_pair
 Xcb col vbp vbpc smp cut avdd agnd col_bias
 Xload col vrsoff vtxoff vrstoff vrst vpd agnd column_load
 Xrsoff avdd vrsoff agnd rsoff_filter
 
-* ---- the column amplifier's input load, a stand-in: 64 Cu of the cap_array (about 1.2 pF) as one
-* kit MIM, 24.35 x 24.35 um, to AGND (the amplifier's virtual ground is AC ground).
+* amplifier input load, 64 Cu as one MIM
 XCin col agnd sky130_fd_pr__cap_mim_m3_1 w=24.35 l=24.35
 
-* ---- the photodiodes: A delivers npkt electrons in its window inside TX's high time; B stays dark
+* Photodiodes: A delivers npkt, B dark
 Xpda pda xpix.fda agnd photodiode n_e={npkt} t_on=5.62u t_off=5.68u tx_on=5.6u tx_off=5.7u
 Rpdb vpd pdb 1meg
 
-* ---- bench levels, each through a source impedance
+* Bench levels through source impedance
 Vvrst_src vrst_src 0 dc {vrst}
 Rvrst vrst_src vrst 1k
 Vvpd_src vpd_src 0 dc {vrst}
@@ -58,8 +39,8 @@ Rtxoff vtxoff_src vtxoff 1k
 Vrstoff_src vrstoff_src 0 dc {rst_lo}
 Rrstoff vrstoff_src vrstoff 1k
 
-* ---- row lines of the selected pair (A read, B off), 5 kohm drivers, 10 ns edges; B's row
-* select sits on the row-select off rail like the unselected rows
+* Row lines, 5 kohm drivers, 10 ns edges
+* B's row select on the off rail
 Vrsa_src rsa_src 0 dc {rs_on}
 Rrsa rsa_src rsa_n 5k
 Rrsb vrsoff rsb_n 5k
@@ -68,10 +49,10 @@ Rrst rst_src rsta 5k
 Vrstb_src rstb_src 0 dc {rst_lo}
 Rrstb rstb_src rstb 5k
 Vtx_src tx_src 0 pwl(0 {tx_lo} 5.6u {tx_lo} 5.61u {vdd} 5.69u {vdd} 5.7u {tx_lo})
-* col_bias samples VBP from 0 to 1.9 us of the line, as in the column
+* col_bias samples VBP to 1.9 us
 Vsmp_src smp_src 0 pwl(0 {vdd} 1.9u {vdd} 1.905u 0)
 Rsmp smp_src smp 2k
-* col_bias's cut around TX, as in the column
+* col_bias cut around TX
 Vcut_src cut_src 0 pwl(0 0 5.575u 0 5.58u {vdd} 5.72u {vdd} 5.725u 0)
 Rcut cut_src cut 2k
 Rtx tx_src txa 5k
@@ -82,7 +63,7 @@ Rtxb txb_src txb 5k
 set num_threads=1
 set ok = 1
 
-* ---- line 1: 0 e-
+* line 1: 0 e-
 alterparam npkt=0
 reset
 save v(col) v(xpix.fda) v(avdd) @m.xcb.xmb1.msky130_fd_pr__pfet_01v8[id] @m.xcb.xmb2.msky130_fd_pr__pfet_01v8[id]
@@ -113,7 +94,7 @@ set isf = $&isf
 set vsd = $&vsd
 set ped_counts = $&ped_counts
 
-* ---- line 2: 200 e-
+* line 2: 200 e-
 alterparam npkt=200
 reset
 save v(col) v(xpix.fda)
@@ -122,7 +103,7 @@ meas tran col2a find v(col) at=5.5u
 meas tran col2b find v(col) at=7.9u
 meas tran fd2a find v(xpix.fda) at=5.5u
 meas tran fd2b find v(xpix.fda) at=7.9u
-* settling: COL's distance to its final value falls to 1/e of what it was just after TX fell
+* settling: 1/e of the step left after TX
 meas tran colx find v(col) at=5.72u
 if length(col2a) = 0 or length(col2b) = 0 or length(fd2a) = 0 or length(fd2b) = 0
   set ok = 0

@@ -1,40 +1,23 @@
-* Bench-side timing generator of the column: one line every 12 us, repeated (the clock for four lines).
-* Times are the architecture's line timing (design review R3, R4), with SMP added for col_bias.
-*   t (us)        event
-*   0.00-11.90    RS (row select, active low) on; 11.9-12.0 off (next row)
-*   0.01-0.05     counter reset (rst_n low; d_cosim passes changes, not the starting level)
-*   0.00-1.90     SMP high: col_bias samples VBP; it opens 0.5 us before AZ1, so that COL has
-*                 settled from the switch's charge (four tau_COL) when AZ1 stores the reset level
-*   0.00-2.40     AZ1 closed        0.00-3.40 AZ2 closed
-*   0.10-0.40     RST high (FD reset)
-*   4.35-4.40     RAMP steps 45 mV (15 counts) above its auto-zero level, then falls at 0.3 V/us
-*   4.401-5.041   reset count window: en high, up low, 64 clocks (rising edges 4.405 ... 5.035)
-*   5.04-5.09     RAMP back to its auto-zero level
-*   5.18-5.32     CUT high: col_bias's current source cut off from the column line
-*   5.20-5.30     TX high (transfer; 0.1 us, not the plan's 0.3 us: see the design notes, channel)
-*   7.00-11.90    up high
-*   7.85-7.90     RAMP steps 45 mV above its auto-zero level, then falls
-*   7.901-10.461  signal count window: 256 clocks (rising edges 7.905 ... 10.455)
-*   10.46-10.51   RAMP back
-* Every line goes through a driver impedance with real edges: row lines (RS, RST, TX) 5 kohm and
-* 10 to 50 ns edges (a row driver across the array), AVDD-domain controls (SMP, AZ1, AZ2, G64) 2 kohm
-* and 5 ns, the ramp 1 kohm (the ramp buffer's output), the counter's DVDD-domain inputs 200 ohm and
-* 0.2 ns.
-* Parameters (defaults here; a deck may set them after this file): ramp_az (the ramp's auto-zero
-* level), tx_lo, tx_hi, rst_lo, rst_hi, rs_on (pixel gate levels), g64 (1: gain 64, 0: gain 1).
+* Line timing, bench-side: one line every 12 us
+* see the design notes, Line timing
+
+* Parameters, a deck may set them after this file
 .param ramp_az=1.0 tx_lo=-0.3 tx_hi={vdd} rst_lo=-0.3 rst_hi={vdd} rs_on=-0.3 g64=1
 
-* Row lines of the selected pixel (A); RS_N is off at AVDD between lines.
+* Row lines of pixel A, 5 kohm drivers
 Vrs_src rs_src 0 pwl(0 {rs_on} 11.9u {rs_on} 11.92u {vdd} 11.98u {vdd} 12u {rs_on}) r=0
 Rrs_drv rs_src rsa_n 5k
 Vrst_src rst_src 0 pwl(0 {rst_lo} 0.1u {rst_lo} 0.11u {rst_hi} 0.39u {rst_hi} 0.4u {rst_lo} 12u {rst_lo}) r=0
 Rrst_drv rst_src rsta 5k
+* TX 0.1 us, not 0.3: the line's tail at 85 C
 Vtx_src tx_src 0 pwl(0 {tx_lo} 5.2u {tx_lo} 5.21u {tx_hi} 5.29u {tx_hi} 5.3u {tx_lo} 12u {tx_lo}) r=0
 Rtx_drv tx_src txa 5k
 
-* Column controls (AVDD domain): col_bias's sampling and cut, the amplifier's and the comparator's auto-zero.
+* Column controls, 2 kohm, 5 ns edges
+* SMP ends 0.5 us before AZ1: its charge settles
 Vsmp_src smp_src 0 pwl(0 {vdd} 1.9u {vdd} 1.905u 0 11.995u 0 12u {vdd}) r=0
 Rsmp_drv smp_src smp 2k
+* CUT around TX: nothing slews the line
 Vcut_src cut_src 0 pwl(0 0 5.175u 0 5.18u {vdd} 5.32u {vdd} 5.325u 0 12u 0) r=0
 Rcut_drv cut_src cut 2k
 Vaz1_src az1_src 0 pwl(0 {vdd} 2.4u {vdd} 2.405u 0 11.995u 0 12u {vdd}) r=0
@@ -44,14 +27,14 @@ Raz2_drv az2_src az2 2k
 Vg64_src g64_src 0 dc {g64*vdd}
 Rg64_drv g64_src g64 2k
 
-* Ramp, 0.3 V/us (3 mV a 10 ns count), through the ramp buffer's output impedance.
+* Ramp, 3 mV a count, 1 kohm buffer
 Vramp_src ramp_src 0 pwl(0 {ramp_az} 4.35u {ramp_az} 4.4u {ramp_az+0.045} 5.04u {ramp_az+0.045-0.3*0.64} 5.09u {ramp_az}
 + 7.85u {ramp_az} 7.9u {ramp_az+0.045} 10.46u {ramp_az+0.045-0.3*2.56} 10.51u {ramp_az} 12u {ramp_az}) r=0
 Rramp_drv ramp_src ramp 1k
 
-* Counter inputs (DVDD domain). The column clock runs only in the two count windows (design review R7):
-* 64 and 256 pulses a line, for four lines, each train a source of its own in series, so that
-* no clock edge outside the windows sets a time step.
+* Counter inputs, 200 ohm
+* clock only in the count windows (R7)
+* one train a window: no time step outside them
 Vclk_r0 clk_1 0 pulse(0 {dvdd} 4.405u 0.2n 0.2n 4.8n 10n 64)
 Vclk_s0 clk_2 clk_1 pulse(0 {dvdd} 7.905u 0.2n 0.2n 4.8n 10n 256)
 Vclk_r1 clk_3 clk_2 pulse(0 {dvdd} 16.405u 0.2n 0.2n 4.8n 10n 64)

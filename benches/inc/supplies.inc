@@ -1,10 +1,8 @@
-* Bench-side supplies: the board's AVDD and DVDD reach the chip through package and grid impedance.
-* Estimates, not IP: bond wire and package 2 nH and 0.3 ohm a pin; on-chip grid 1 ohm; the rest of
-* the chip's decoupling on each domain 50 pF with 2 ohm of series resistance (it damps the package).
-* Node 0 is the board's ground; AGND and DGND are separate pins with paths of their own, so the
-* counter's current does not flow in the amplifier's ground.
-* Parameters: vdd and dvdd (the corner's), avdd_ac (AC magnitude on AVDD, 0 unless a bench sets it;
-* the psrr bench sets it after this file).
+* Supplies through package and grid, bench-side
+* estimates: 2 nH and 0.3 ohm a pin, grid 1 ohm
+* chip decoupling 50 pF, 2 ohm damps the package
+* AGND, DGND apart: no counter current in the amplifier's ground
+* avdd_ac: a deck may set it after this file
 .param avdd_ac=0
 Vavdd_brd avdd_brd 0 dc {vdd} ac {avdd_ac}
 Lavdd avdd_brd avdd_pk 2n
