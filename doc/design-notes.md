@@ -16,8 +16,8 @@ as R5, V1 or "case 1" are findings of the design reviews; the design review tabl
 its failing case, its fix and the run that covers it.
 
 The pixel pair, the OTA and the capacitor array are drawn; col_bias, bias_gen and the comparator
-are schematics with estimated wiring. The column logic, the model of errors and noise and the
-photon transfer curve are not built yet, and their sections below are empty.
+are schematics, the last two with estimated wiring. The column logic, the model of errors and noise
+and the photon transfer curve are not built yet; their sections below hold a placeholder line.
 
 ## Conventions in the netlists
 
