@@ -111,7 +111,11 @@ kit under $PDK_ROOT, all on the machine), from a clone:
 `.ci/run` does everything CI does: installs what is missing, builds from source (the counter, its
 cells, the drawn blocks' GDS), runs `make test`, then `signoff run` on each configuration, then
 prints signoff/pending. `make signoff` runs the sign-off alone; `make sizing` the follower's
-sizing sweep; `tools/crossed.sh` the crossed corners (outside CI).
+sizing sweep; `make counter-flow` col_logic through the stock flow; `make model-records` the
+model's full linearity, read-noise histogram and photon transfer curve at each corner (from the
+last sign-off run's model bench, written to doc/model_records.md) and `make datasheet-plots` the
+datasheet's curves; `tools/crossed.sh` the crossed corners (outside CI). The datasheet is
+doc/datasheet.md.
 
 ## Layout of the repository
 
@@ -119,14 +123,15 @@ sizing sweep; `tools/crossed.sh` the crossed corners (outside CI).
 |---|---|
 | spice/ | the blocks, one hand-written subcircuit a file, reasons for the sizes beside the devices |
 | layout/ | one Magic Tcl script a drawn block (pixel_pair, ota, cap_array), placing the kit's device generators; `make gds` builds build/gds/, `make layout-png` the pictures in doc/ |
-| rtl/col_counter.sv | the counter (synthesisable SystemVerilog); rtl/synth_cells.sh synthesises it into sky130_fd_sc_hd cells |
+| rtl/ | col_logic.sv (counter, held code, token readout) and col_counter.sv (the counter, which the channel bench runs in d_cosim), synthesisable SystemVerilog; rtl/synth_cells.sh synthesises them into sky130_fd_sc_hd cells |
+| flow/ | col_logic through the kit's stock OpenROAD flow: counter_flow.sh (bench counter_flow), its design config and SDC, the slack reader |
+| model/ | the model of errors and noise (bench.py, the command bench `model`; its block decks in model/decks/; convert.py, noise.py), its records (records.py), the frame files (frames.py) and the photon transfer curve (ptc.py); the follower sizing (sf_sizing.py) |
 | benches/ | plain ngspice decks, one a bench of the configurations in signoff/; benches/inc/ holds the bench-side parts (supplies through package impedance, the reference current, VREF's buffer, the column load, the photodiode's charge model, the line timing) |
 | benches/cds_noise.py | the CDS-weighted read-noise integral of the read_noise bench, and the follower's share against the sizing script |
-| model/sf_sizing.py | the 1/f-optimal follower sizing, from one-device runs of the kit's models |
-| tools/ | the README's results table from signoff's values (results_table.py), the crossed corners (crossed.sh), the row-select rail's attenuation against rejection (rail_sweep.sh) |
+| tools/ | the results table of the README and the datasheet from signoff's values (results_table.py), the datasheet's curves (datasheet_plots.py), the crossed corners (crossed.sh), the row-select rail's attenuation against rejection (rail_sweep.sh) |
 | tests/ | the project's own tests; tests/cases/ its typed-in inputs; tests/faults/ planted faults |
 | signoff/ | the sign-off configurations (the channel, and each drawn block), the locked limits (equal copies), the pending list |
-| doc/ | design_review.rst (the review table), design-notes.md (failures, causes and fixes, by block), the follower's noise curve (sf_sizing.png) and the layouts (BLOCK_layout.png) |
+| doc/ | datasheet.md (the user guide: functions, ports, timing, conditions, every figure and its source, the curves), model_records.md (the model's records, generated), design_review.rst (the review table), design-notes.md (how each block was designed, with its failures, causes and fixes), the curves and layouts (PNG) |
 
 ## Blocks and ports
 
@@ -142,6 +147,7 @@ The architecture's blocks and ports hold, with these changes (and their reasons)
 | col_amp | VIN OUT VREF AZ1 G64 VBP VBPC VBN VBNC AVDD AGND | none |
 | comparator | VAMP RAMP AZ2 CMP VBP VBN AVDD AGND DVDD DGND | none; VBN sets the delay that releases stage 2 after stage 1 |
 | col_counter | clk rst_n cmp up en, count[9:0] | none |
+| col_logic | clk rst_n clr_n cmp up en load rclk tok_in, tok_out dout[9:0] | new (the architecture's third step): the counter, a held code loaded by `load` at the line's end, and a token readout onto a gated bus that the chip ORs (the stock flow maps no three-state driver); `clr_n` clears the counter alone, so that a line's clear does not wipe the code being read |
 
 ## References
 

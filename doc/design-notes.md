@@ -16,8 +16,8 @@ as R5, V1 or "case 1" are findings of the design reviews; the design review tabl
 its failing case, its fix and the run that covers it.
 
 The pixel pair, the OTA and the capacitor array are drawn; col_bias, bias_gen and the comparator
-are schematics, the last two with estimated wiring. The column logic, the model of errors and noise
-and the photon transfer curve are not built yet; their sections below hold a placeholder line.
+are schematics, the last two with estimated wiring. The column logic goes through the kit's stock
+OpenROAD flow. The model of errors and noise and the photon transfer curve are Python (model/).
 
 ## Conventions in the netlists
 
@@ -596,7 +596,15 @@ is 1.0 to 1.6 mV rms: 0.4 to 0.6 e- at 41 uV/e- and gain 64.
   21 ns); 15 fF would reach 0.37 e- at tt with 24.6 ns at ss_hot, too close to the 30 ns limit
   with mismatch. It is still open: the sign-off run of commit 74584ff gives 0.28 to 0.70 e-
   (read_noise, noise_comparator_e, with the pixel pair, the OTA and the array extracted), and the
-  pending list carries it.
+  pending list carries it. A second try, on copies of the model bench's comparator and delay decks
+  from the sign-off run of the model (scratch runs, not committed), took O1's MIM from 2 x 2 um to
+  3 x 3 and 4 x 4 um. Referred to VAMP, the comparator's CDS noise went from 1.12 mV to 0.88 and
+  0.71 mV at tt (0.38, 0.30, 0.24 e-) and from 1.93 mV to 1.53 and 1.25 mV at ff_hot (0.71, 0.56,
+  0.46 e-); the reset conversion's delay went from 22.7 ns to 26.8 and 32.6 ns at tt. At ff_hot the
+  budget needs about five times the capacitance, which puts the delay well past 30 ns: stage 1's
+  input-referred noise is high there because its gain is low (lvt devices at L = 0.5 um, hot), and
+  a longer mirror brings back the 75 ns pole above. The comparator is left as drawn; its share is
+  within the read-noise stretch at every corner.
 
 ## Column counter
 
@@ -649,7 +657,76 @@ a run.
 
 ## Column logic
 
-This section is to be written: the output latch and the token readout select around the counter.
+col_logic is the digital end of the column. It holds the counter, a 10-bit held code and a
+one-flop read token. The counter works as before: during each ramp it counts down, then up,
+until the synchronised comparator flips, so each line leaves signal minus reset in two's
+complement. At the line's end, with the column clock stopped, the rising edge of `load` copies
+the count into the held code. You then clear the counter with `clr_n` before the next reset ramp,
+and the held code stays put while the next line converts. `rst_n` resets the counter, the held
+code and the token asynchronously, and no output is unknown after it. `clr_n` clears only the
+counter, because a clear of the whole logic every line would wipe the code you are still reading.
+
+You read a row by putting a one-cycle pulse on column 0's `tok_in`. The `rclk` edge that samples
+it selects column 0, and each later edge passes the token one column on. While a column holds
+the token, its `dout` carries its held code; otherwise `dout` is 0. The chip ORs all columns'
+`dout` and samples the result at the next `rclk` edge. The last column's `tok_out` tells you the
+row is done. The bus is a gated output, not a three-state one: the stock flow has no three-state
+mapping for sky130hd (its synthesis stops at `check -assert` with ten unmapped `$_TBUF_` cells),
+and its port buffering would put a plain buffer behind a three-state driver anyway.
+
+The three clocks follow design review R7, where a kit flip-flop's clock costs about 46 fJ a
+cycle. The counter's clock runs only during the ramps. The held code is clocked by `load` once a
+line, about 0.04 uW for ten flops at 12 us lines; clocking it from the column clock would need
+that clock all line long, 46 uW. The token costs one flop on the read clock: 47 fJ a cycle from
+the Liberty, 4.7 uW if you run `rclk` at 100 MHz for the whole line; you can stop `rclk` once the
+row is read. A clock gate for that one flop would cost about 40 fJ a cycle, almost what it saves,
+so there is none. These power figures are Liberty estimates, not a run; the power bench still
+simulates the counter's cells alone.
+
+The self-checking bench (tests/counter/tb_col_logic.sv) chains five columns on one OR bus over
+45 lines and 702 bus reads: both windows, saturation at both ends, lone windows for the two-edge
+latency, reads during the clear and during both windows, the token column by column, unselected
+columns driving zero, and a reset in the middle of a read. Two reset tests, one on the counter and
+one on col_logic's outputs, fail on any unknown output; tests/counter/run.sh sums them into the
+figures failures and reset_unknowns of bench counter_tb. Six mutations tried by hand (synchroniser
+bypass, ungated output, no line clear, token passed straight through, wrong held code, wrong
+token reset) were each caught; the planted fault (the synchroniser bypass) stays in signoff.
+
+The flow script is flow/counter_flow.sh (`make counter-flow`, bench counter_flow). It runs the
+stock flow on sky130hd with CORNERS = slow fast (Liberty ss_n40C_1v60 and ff_n40C_1v95), core
+utilisation 40%, setup and hold margins of 0.2 and 0.1 ns, no full-adder mapping, and two cores.
+The SDC (flow/col_logic/constraint.sdc) has 100 MHz clocks, 0.2/0.05 ns of uncertainty and a 5%
+derate on cells and nets, early and late; without the derate the slow setup slack would be 1.271
+ns instead of 1.195. The count-to-held-code and held-code-to-bus crossings are bounded at 10 ns
+with no hold check: the line timing stops the clock 40 ns before `load`, and no read crosses a
+load. `cmp` reaches the synchroniser within 5 ns; the resets have no removal check, since you
+release them with the clocks stopped. After the flow, OpenSTA (flow/sta_corner.tcl) reads the
+final odb and the flow's SPEF at each corner with the committed SDC, and flow/flow_figures.py
+(tested by tests/test_flow_figures.py) reads the router's violations and the worst slacks.
+
+On the routed block (55.6 x 55.6 um), in the flow run made while the logic was designed: 127
+logic cells, 26 of them flip-flops, and 31 taps, 1518 um^2 at 55.5% utilisation (synthesis gave
+102 cells and 1151 um^2); no routing violation; worst setup slack 1.195 ns at the slow corner
+(rclk to tok_out), 2.302 ns at the fast one; worst hold slack 0.179 ns at the fast corner (tok_in
+to the token flop), 0.467 ns at the slow one; the counter's paths have 3.55 ns of setup slack at
+the slow corner. A run takes about two minutes.
+
+### Design failures
+
+- **The first flow run missed setup by 1.49 ns at the slow corner.** `up` had a 5 ns input
+  budget, and the flow mapped the up/down adder into a ripple of full-adder cells at about 0.94 ns
+  a bit. The inputs from the timing generator now arrive 0.3 to 2.0 ns after the clock, and
+  full-adder mapping is off: 1.19 ns gained.
+- **The synchroniser's first flop was unconstrained.** A max-delay on `cmp` with no input delay
+  leaves its D pin untimed (check_setup reports it). The SDC sets an input delay of 0 on `clk`,
+  then the max-delay.
+- **The kept counter module got the wrong name.** With hierarchy kept, Yosys's slang reader names
+  the counter module after its instance, and a black-boxed counter carries its localparams. Both
+  netlists are now synthesised flat, and each bench takes its own.
+- **The first logic bench never reset.** Icarus sees no edge on a reset that starts low at time 0;
+  the reset now falls after time 0, as the d_cosim note already says.
+- **A three-state bus did not map.** The flow's synthesis stopped on ten `$_TBUF_` cells; the bus
+  is a gated output that the chip ORs.
 
 ## Line timing
 
@@ -1118,13 +1195,157 @@ the pending list and does not fail.
 
 ## Model of errors and noise
 
-This section is to be written: the Python model of errors and noise, its parameters from block
-simulations at each corner, and its agreement with the transistors' read noise.
+The model (model/) is one command bench, `model`, that lists every leaf block in `cell`, so that
+signoff hands it the corner's header and netlist (the drawn blocks extracted). It simulates the
+blocks itself, fits its parameters, and prints its figures. Benches share no results: everything
+the model uses comes from its own runs at that corner, in that run.
+
+### Block simulations
+
+| Deck (model/decks/) | Circuit | What the model takes |
+|---|---|---|
+| front_end.sp | pixel pair (A selected), col_bias, bias_gen, column load; the amplifier and comparator held as its load | .noise at COL by block; COL per charge at FD (the small-signal CG); FD's capacitance and COL at seven FD levels (the large-signal pixel); rejection from AVDD to COL; the line's admittance at 100 kHz; FD's leakage |
+| amp.sp | col_amp at gain 64 with the comparator as its load, the column line from an ideal source | VAMP / COL from 1 Hz to 1 GHz; .noise at VAMP with the column line on the front end's admittance; rejection from AVDD; noise gain; 19 settled steps of the column line after an auto-zero, at gain 64 and gain 1 (the static transfer); the gain at gain 1 |
+| comparator.sp | comparator held as during the signal ramp, VAMP from an ideal source | decision point (O1 - D1) per VAMP from 1 Hz to 1 GHz; .noise there; the ramp's weight against VAMP's |
+| cmp_delay.sp | comparator on the line's two ramps, VAMP stepping by the model's 200 e- step through the amplifier's output impedance | each conversion's delay |
+| amp_gain.sp | the amplifier's gain at gain 64, ten mismatch seeds | column gain mismatch |
+| benches/pixel_cg.sp | the pixel bench as it stands, ten mismatch seeds | the spread of CG and of the dark pedestal (offset after CDS) |
+| benches/chain_ac.sp | the read_noise bench's deck as it stands, and benches/cds_noise.py | the reference: the whole chain's .noise estimate |
+
+The open nodes are held by noiseless bench resistors (FD 300 Gohm, INN 30 Gohm, X and Y
+100 Gohm, col_bias's gates 10 Gohm), where the chain's deck holds them by its switches in weak
+conduction (design review R5); both put the holds' poles where the CDS weighting is below 1e-4.
+The mismatch seeds are the model's own: it takes signoff's header and switches the kit's
+mismatch on with seeds 1 to 10.
+
+### Read noise
+
+The decision point's noise is composed from the three block runs:
+
+    S(f) = |H_cmp|^2 ( |H_amp|^2 S_col(f) + S_vamp(f) ) + S_out(f)
+    G_e  = CG |H_amp| |H_cmp|        at 30 kHz
+    N    = sqrt( integral S(f) 4 sin^2(pi f T_cds) df ) / G_e,    T_cds = 3.5 us
+
+S_col holds the pixel pair's, col_bias's, bias_gen's and the column load's devices (front_end),
+S_vamp the OTA's, the array's and bias_gen's (amp), S_out the comparator's and bias_gen's
+(comparator). Each block's share is its part of the integral; the powers add. bias_gen's three
+parts are added as powers, though one bias_gen feeds all three blocks in the chain, so their
+correlation is left out; its share is about 0.2 e-. The whole chain's .noise run (the read_noise
+bench's deck and integral) is the reference; model.noise_agreement_pct = |N / N_chain - 1| x 100.
+
+The agreement checks the composition, not the devices: both sides use the same device models.
+What it catches is a block that behaves differently alone than in the chain, which is what the
+first two failures below were.
+
+### Conversion
+
+A packet of n electrons takes FD down by the charge integral of FD's capacitance over its
+simulated levels; COL follows FD by the follower's simulated DC curve; VAMP rises by the
+amplifier's settled static transfer (a monotone interpolation of its 19 steps). The comparator
+falls where the ramp, having stepped 15 counts up, has fallen by k times VAMP's rise from dark,
+k being VAMP's weight against the ramp's at the summing node, plus its delay (interpolated
+linearly between the dark and the 200 e- levels):
+
+    position = 15 + k dV_VAMP / (3 mV) + t_d / 10 ns        (counts from the ramp's start)
+    count    = min(N, ceil(position - 1/2) + 1)              (edges half a count into each step)
+    code     = count(signal window) - count(reset window)    (clamped to -512 .. 511)
+
+The synchroniser's two edges are the same in both windows and cancel. model.code_error_pct
+compares the code before quantisation with 200 CG G / 3 mV from the small-signal CG and gain;
+row model_code holds it within 3%.
+
+Frames draw Poisson light and dark current (FD's leakage over T_cds), Gaussian temporal noise of
+the model's read noise, each pixel's gain (column gain and CG spread) and offset (the dark
+pedestal's spread) from the mismatch seeds, and a ramp phase at random, and code them through the
+equations above. The ramp and the clock are ideal in the model.
+
+### Records
+
+`make model-records` takes the model's run at each corner (by default the last `signoff run`'s),
+and writes doc/model_records.md: DNL and INL of every code at gain 64 and gain 1, with the line's
+256-count ramp at 3 mV and with a 512-count ramp at 1.5 mV (the counter's whole positive range);
+a read-noise histogram of 100000 dark frames; and the photon transfer curve measured on frames at
+ten exposures. `make datasheet-plots` draws the datasheet's curves from them.
+
+### The small-signal CG and pixel_cg's
+
+The model's CG is the small-signal one at FD's dark level, from an AC charge into FD, as the chain
+refers read noise. pixel_cg measures a 200 e- packet through the photodiode's charge model, which
+ties the photodiode node to FD through 100 kohm until 1.5 us after the transfer: the charge then
+spreads over FD and the photodiode node, the drawn transfer gate's source diffusion and its wiring.
+At tt the two are 47.8 uV/e- (model bench, extracted pair) and 40.8 uV/e- (pixel_cg): 0.5 fF of
+difference on about 3.1 fF, about the photodiode node's capacitance in the extracted pair (an
+estimate from the extracted netlist's capacitors, not a run). Read noise referred by pixel_cg's CG
+would be 17% higher (2.2 e- at tt), still inside the 3 e- stretch. A real pinned photodiode is
+empty and isolated after the transfer, which is the model's view; the bench's photodiode is kept
+as it is, because it keeps the dark pedestal small and its CG is the conservative one for row cg.
+
+### Design failures
+
+- **The first composition read 6.6% high at tt.** The front-end deck had no comparator on VAMP.
+  The amplifier's input, not a perfect virtual ground at 1 MHz, depends on its load, so the column
+  line's response to FD was 13% higher at 1 MHz than in the chain. The front-end deck now carries
+  the comparator as the amplifier's load (held as in the comparator deck).
+- **The OTA's share read 10% high.** With the column line on an ideal source, the input
+  capacitors' far end is grounded at every frequency, and the OTA's noise gain stays at 1 + Cs / Cf
+  above the line's own pole, where in the chain the line floats on the follower. The amplifier deck
+  now runs .noise with the column line on the front end's admittance: the line's admittance at
+  100 kHz from the front-end run less the amplifier's own input admittance, as a noiseless
+  resistor and a capacitor (57.7 kohm and 3.13 pF at tt). After both fixes the model read
+  1.866 e- against the chain's 1.870 at tt.
+- **The amplifier's static transfer bent from 1.05 V at ss_hot.** Its operating point came from
+  INN's 30 Gohm hold, which carried INN's leakage at 85 C and put VAMP 0.19 V above its auto-zero
+  level, so the steps started high in the window. The stepped transient now starts with AZ1
+  closed until 0.5 us, as a line does; the bend moved to the top of the window (INL 1.6 counts at
+  ss_hot over 237 codes).
 
 ## Photon transfer curve
 
-This section is to be written: the photon transfer curve measurement, conversion gain from model
-frames, and its tests.
+You measure conversion gain from the noise of the light itself. For each exposure, model/ptc.py
+takes the mean code minus the dark exposure's mean code as the signal S, in counts. It takes the
+temporal variance V from disjoint frame pairs: var(a - b) / 2 across the pixels, averaged over
+the P pairs. A pixel's fixed offset and its gain error appear in both frames of a pair, so the
+difference removes fixed-pattern noise and photo-response non-uniformity; the curve holds only
+temporal noise. The exposure setting (`exposure_e`) only orders the exposures and finds the dark
+one; it never enters the gain. An exposure with any code at or above `code_max` is clipped: its
+variance collapses, so it is left out of the fit and listed in the output.
+
+Shot noise has a variance equal to its mean in electrons. In counts this gives the line
+V = S / K + sigma_0^2, where K is electrons a count and sigma_0^2 the dark floor. The fit is a
+weighted least-squares line over the unclipped exposures, the dark one included, and needs at
+least three. Each variance has its own uncertainty, s(V)^2 = 2 V^2 / (P (N - 1)) for P pairs of N
+pixels. The fit's 1-sigma uncertainty comes from the normal equations, var(slope) = sum(w) / D with
+D = sum(w) sum(w x^2) - (sum(w x))^2; if chi^2 per degree of freedom is above 1 (scatter beyond the
+counting statistics, such as a bent curve), the uncertainty is scaled up by its square root, and
+chi^2 / dof is printed. K = 1 / slope, with uncertainty sigma_slope / slope^2; CG = count_uv / K,
+where one count is referred to the column line (3 mV / G), so CG is at the follower's output, in
+uV/e-. Weighting each point by its own noisy variance favours exposures whose variance came out
+low, which lifts K slightly: +0.2% over 200 data sets of 8 frames x 512 pixels (a side run, a sixth
+of a fit sigma); it falls as 1 / (P (N - 1)) and is not removed.
+
+Read noise is the dark exposure's temporal noise, sqrt(V_dark), times K, in e- rms. The codes are
+integers, so the quantisation noise is inside it: at 2 e- of analog noise and K = 1.05 you read
+2.02 e-. Its uncertainty adds the dark variance's and K's in quadrature.
+
+The measurement refuses to run, with one message, when there is no dark exposure or more than
+one, fewer than three exposures are usable, the files differ in corner or count_uv, the slope is
+not positive, or a file cannot be read (model/frames.py checks every key, shape, type and value of
+a frame file, and writes each file whole). tests/test_ptc.py recovers a known gain within three fit
+sigmas from synthetic Poisson-Gaussian frames with a dark offset, per-pixel offsets, 1% gain
+non-uniformity and integer codes (K = 1.05 read 1.0485 +- 0.0046 at seed 11); checks that doubled
+conversion gain reads double (ratio 2.008 +- 0.012), and unequal gains in both orders; and that a
+truncated file, a garbled file and an npz with a wrong key or shape fail through the reader and
+the command line. Over 24 fixed seeds chi^2 / dof averaged 0.85, and the spread of K was 1.14
+times the reported sigma.
+
+### Design failures
+
+- **A test case clipped more than it meant to.** With code_max 55, pixel offsets plus noise
+  clipped even the 5 e- exposure. The case now uses exposures of 0, 5, 100, 150 and 200 e- with
+  code_max 100.
+- **A miscount of the degrees of freedom went unseen.** Of nine broken copies of ptc.py tried
+  against the tests, eight failed them; the one that passed miscounted the fit's degrees of
+  freedom. A chi^2 / dof check now catches it.
 
 ## Crossed corners
 
