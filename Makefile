@@ -166,7 +166,8 @@ model-records: venv
 	 else mkdir -p $(RECORDS)/json; for c in $(CORNERS); do test -f $(MODEL_RUN)/$$c/model/model.json \
 	    || { echo "no model run at $$c in $(MODEL_RUN): run signoff first, or make model-records MODEL_SIM=1" >&2; exit 1; }; \
 	    cp $(MODEL_RUN)/$$c/model/model.json $(RECORDS)/json/$$c.json; done; fi
-	$(VENV)/bin/python model/records.py $(RECORDS) $(CORNERS:%=$(RECORDS)/json/%.json) --doc doc/model_records.md
+	$(VENV)/bin/python model/records.py $(RECORDS) $(CORNERS:%=$(RECORDS)/json/%.json) --doc doc/model_records.md --datasheet doc/datasheet.md \
+	    --run "$(if $(filter 1,$(MODEL_SIM)),signoff sim of the model bench at each corner,the model bench of the sign-off run in $(patsubst $(ROOT)/%,%,$(MODEL_RUN))) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
 
 datasheet-plots: venv
 	$(VENV)/bin/python tools/datasheet_plots.py $(RECORDS)/records.json build/signoff/aldlume/spec/values.csv doc

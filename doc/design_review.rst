@@ -64,10 +64,16 @@ Design review of the architecture
      - Closed: 64.1 to 64.7. Shares at tt: pixel_pair 1.22, OTA 1.07, col_bias 0.83,
        comparator 0.38, bias_gen 0.19 e-.
    * - R7
-     - A counter clocked all line long costs 56 uW.
-     - The clock runs only in the two ramps.
-     - power: avdd_power_uw, dvdd_power_uw, column_power_uw (row power, 120 uW).
-     - Closed: AVDD 58.8, DVDD 10.8, column 69.6 uW at tt.
+     - A counter clocked all line long costs 56 uW; a 10-bit shift stage in every column would add
+       about 100 uW.
+     - The clock runs only in the two ramps. col_logic holds the code in ten flops clocked by
+       ``load`` once a line and passes a one-flop token on the read clock, which selects one column
+       onto a gated bus.
+     - power: avdd_power_uw, dvdd_power_uw, column_power_uw (row power, 120 uW); counter_tb: the
+       col_logic bench on a chain of five columns (row counter_bench); counter_flow (rows
+       counter_route, counter_setup, counter_hold).
+     - Closed: AVDD 58.8, DVDD 10.8, column 69.6 uW at tt (the counter's cells; the held code and
+       the token add about 0.04 uW and up to 4.7 uW by the kit's Liberty, an estimate, not a run).
    * - R8
      - Output swing at 85 C and 1.62 V: VAMP's top falls below what 200 e- needs.
      - ss_hot corner; VAMP window 0.50 to 1.25 V; CG at most 45 uV/e-.
