@@ -154,6 +154,7 @@ clean:
 CORNERS := tt ss_cold ss_hot ff_hot
 MODEL_RUN ?= $(BUILD)/signoff/aldlume/spec/model
 RECORDS := $(BUILD)/records
+RECORDS_RUN ?= $(if $(filter 1,$(MODEL_SIM)),signoff sim of the model bench at each corner,the model bench of the sign-off run in $(patsubst $(ROOT)/%,%,$(MODEL_RUN))) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)
 .PHONY: model-records datasheet-plots model-sim
 model-sim: venv gds
 	@mkdir -p $(RECORDS)/json
@@ -167,7 +168,7 @@ model-records: venv
 	    || { echo "no model run at $$c in $(MODEL_RUN): run signoff first, or make model-records MODEL_SIM=1" >&2; exit 1; }; \
 	    cp $(MODEL_RUN)/$$c/model/model.json $(RECORDS)/json/$$c.json; done; fi
 	$(VENV)/bin/python model/records.py $(RECORDS) $(CORNERS:%=$(RECORDS)/json/%.json) --doc doc/model_records.md --datasheet doc/datasheet.md \
-	    --run "$(if $(filter 1,$(MODEL_SIM)),signoff sim of the model bench at each corner,the model bench of the sign-off run in $(patsubst $(ROOT)/%,%,$(MODEL_RUN))) at commit $$(git rev-parse --short HEAD 2>/dev/null || echo unknown)"
+	    --run "$(RECORDS_RUN)"
 
 datasheet-plots: venv
 	$(VENV)/bin/python tools/datasheet_plots.py $(RECORDS)/records.json build/signoff/aldlume/spec/values.csv doc

@@ -110,7 +110,7 @@ def table(configs, pending):
                 status += " (pending)"
             netlists = sorted(set(NETLIST.get(n, n) for _, _, _, n in got))
             if spec.get("figure", "").startswith("model."):
-                netlists = [f"model, on {' and '.join(netlists)} blocks"]
+                netlists = [f"model (its block runs: {', '.join(netlists)})"]
             unit = got[0][2] or spec.get("unit", "")
             lines.append(f"| {label(row)} | {what} | {limit_text(spec)} | {fmt(min(nums))} | "
                          f"{fmt(typical) if typical is not None else ''} | {fmt(max(nums))} | {unit} | {status} | "
