@@ -29,7 +29,7 @@ read-noise figure is an estimate from .noise and says so.
 | Gain 64 | G64 high | low light: about 1.0 e- a count at 3 mV a count |
 | Gain 1 | G64 low | bright scenes: about 64 e- a count; CG1 (459 fF) loads VAMP for the loop's phase margin |
 | Line's ramps | 64-count reset ramp, 256-count signal ramp, 3 mV a count | the specification's conversion; codes 0 to about 237 above dark |
-| Full 10-bit range | a 512-count signal ramp at 1.5 mV a count | every positive code of the counter; recorded on the model only (see Linearity) |
+| Full 10-bit range | a 512-count signal ramp at 1.5 mV a count | every positive code of the counter; recorded on the model only (doc/model_records.md, Linearity) |
 
 ## Ports
 
@@ -286,7 +286,9 @@ measured CG against the model's own at each corner.
   whose shot noise takes coded frames to 2.84 e- at ss_hot and 3.08 e- at ff_hot, above the 3 e-
   stretch (which judges the .noise estimate, as the specification states it).
 - The model's agreement with the chain is a check of the composition of its block runs: both
-  sides use the kit's device models.
+  sides use the kit's device models. In the spectrum the chain's curve lies above the model's
+  below about 1 kHz: the chain holds its open nodes by switches in weak conduction, the model by
+  noiseless resistors, and the CDS weighting there is below 5e-4.
 - The figures of col_logic come from the flow run of the counter_flow bench; the layout picture
   is from that flow's GDS.
 
