@@ -91,6 +91,12 @@ def gain_samples(env, workdir, col_dc):
     return np.array(gains)
 
 
+def pixel_packet(env, workdir):
+    """A 200 e- packet's CG at the column line (V/e-), the pixel_cg bench at the corner's header."""
+    text = bench_deck("pixel_cg", workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
+    return printed(text, "cg_uv_per_e") * 1e-6
+
+
 def pixel_samples(env, workdir):
     """The pixel's dark pedestal (V at COL) and CG (V/e-) for each mismatch seed (pixel_cg bench)."""
     ped, cg = [], []
@@ -160,6 +166,16 @@ def fit(env, workdir, fe, amp, cmp, delay):
     return col, total, g_e, share, psrr, spectrum
 
 
+def with_packet(col, cg_packet):
+    """A packet's CG, and the photodiode node's capacitance that shares the packet with FD:
+    q A / CG_packet - C_FD at dark, A the follower's gain there."""
+    col.cg_packet_v = cg_packet
+    a0 = (col.col_v[0] - col.col_v[1]) / (col.fd_v[0] - col.fd_v[1])
+    col.c_pd = noise.ELECTRON * a0 / cg_packet - col.fd_c[0]
+    if not 0 <= col.c_pd < col.fd_c[0]:
+        raise ValueError(f"a packet's CG {cg_packet * 1e6:.2f} uV/e- leaves the photodiode node {col.c_pd * 1e15:.3f} fF")
+
+
 def code_figures(col):
     """The 200 e- code, linearity at the line's ramps, and dark frames' read noise."""
     out = {}
@@ -189,10 +205,12 @@ def main():
         with ThreadPoolExecutor(max_workers=3) as pool:
             ref = pool.submit(chain_reference, env, work / "chain")
             pix = None if args.no_seeds else pool.submit(pixel_samples, env, work / "seeds")
+            packet = pool.submit(pixel_packet, env, work / "pixel_cg")
             fe, amp, cmp, col_dc, vamp_dc = blocks(env, work)
             seeds = None if args.no_seeds else pool.submit(gain_samples, env, work / "seeds", col_dc)
             # the delay deck needs the packet's step at VAMP, from the model so far
             col0, *_ = fit(env, work, fe, amp, cmp, {"dv": 0.5, "rst": 0.0, "sig": 0.0})
+            with_packet(col0, packet.result())
             dv = float(col0.dvamp_of_electrons(PACKET_E))
             zout = spice.scalar(amp, "amp.zout_ohm")
             dl = spice.run("cmp_delay.sp", work / "cmp_delay", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
@@ -200,6 +218,7 @@ def main():
             delay = {"dv": spice.scalar(dl, "dly.vamp_sig_v") - spice.scalar(dl, "dly.vamp_rst_v"),
                      "rst": spice.scalar(dl, "dly.delay_rst_ns") * 1e-9, "sig": spice.scalar(dl, "dly.delay_sig_ns") * 1e-9}
             col, total, g_e, share, psrr, spectrum = fit(env, work, fe, amp, cmp, delay)
+            with_packet(col, packet.result())
             chain, chain_density = ref.result()
             gains = None if seeds is None else seeds.result()
             peds, cgs = (None, None) if pix is None else pix.result()
@@ -213,6 +232,9 @@ def main():
             "chain_noise_e": chain,
             "gain_uv_per_e": g_e * 1e6,
             "cg_uv_per_e": col.cg_v * 1e6,
+            "cg_packet_uv_per_e": col.cg_packet_v * 1e6,
+            "c_pd_ff": col.c_pd * 1e15,
+            "read_noise_packet_e": col.sigma_packet_e(),
             "gain64": col.gain[64],
             "gain1": col.gain[1],
             "k_ramp": col.k_ramp,

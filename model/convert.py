@@ -30,19 +30,25 @@ class Column:
     k_ramp: float                # comparator: VAMP's weight against the ramp's
     delay_v: np.ndarray          # VAMP change from dark at which each delay was taken (V)
     delay_s: np.ndarray          # comparator delay there (s)
-    cg_v: float                  # small-signal COL per electron at dark (V/e-)
+    cg_v: float                  # small-signal COL per electron at FD, dark (V/e-): refers noise
     gain: dict                   # gain -> small-signal VAMP/COL
     sigma_e: float               # temporal read noise after CDS (e- rms)
     dark_e: float                # dark electrons over the CDS interval
+    cg_packet_v: float = 0.0     # COL per electron of a transferred packet (V/e-); 0: as cg_v
+    c_pd: float = 0.0            # photodiode node's share of a packet's charge (F)
     gain_sigma: float = 0.0      # column gain mismatch (sigma/mean)
     cg_sigma: float = 0.0        # pixel conversion gain mismatch (sigma/mean)
     offset_sigma: float = 0.0    # pixel offset after CDS, the dark pedestal's spread (counts at gain 64)
     ramp: Ramp = field(default_factory=Ramp)
 
     # ---- pixel: electrons to the column line
+    def cg_packet(self):
+        return self.cg_packet_v or self.cg_v
+
     def electrons_at(self, fd):
-        """Electrons taken from FD to bring it from reset down to fd: integral of C(V) dV / q."""
-        v, c = self.fd_v[::-1], self.fd_c[::-1]
+        """Electrons taken from FD to bring it from reset down to fd: integral of C(V) dV / q, with
+        the photodiode node's capacitance that shares a transferred packet."""
+        v, c = self.fd_v[::-1], self.fd_c[::-1] + self.c_pd
         q = np.concatenate([[0.0], np.cumsum(0.5 * (c[1:] + c[:-1]) * np.diff(v))])
         q = q[-1] - q
         return np.interp(fd, v, q) / ELECTRON
@@ -94,11 +100,16 @@ class Column:
         return self.position(self.dvamp_of_electrons(n_e, g)) - self.position(0.0)
 
     def predicted(self, n_e, g=64):
-        """The small-signal prediction: n_e CG G / lsb (counts)."""
-        return n_e * self.cg_v * self.gain[g] / self.ramp.lsb_v
+        """The small-signal prediction: n_e CG G / lsb (counts), CG a packet's."""
+        return n_e * self.cg_packet() * self.gain[g] / self.ramp.lsb_v
 
     def e_per_count(self, g=64):
-        return self.ramp.lsb_v / (self.cg_v * self.gain[g])
+        """Packet electrons a count."""
+        return self.ramp.lsb_v / (self.cg_packet() * self.gain[g])
+
+    def sigma_packet_e(self):
+        """The temporal noise in packet electrons: the same volts, referred by a packet's CG."""
+        return self.sigma_e * self.cg_v / self.cg_packet()
 
 
 def transitions(x, code_cont, first, last):
@@ -144,14 +155,15 @@ def fixed_pattern(col, n_pixels, rng, g=64):
 
 def frames(col, exposure_e, n_frames, n_pixels, rng, g=64, gain_fpn=None, offset_fpn=None):
     """Coded frames (n_frames, n_pixels) of a mean exposure: Poisson light and dark current,
-    Gaussian temporal noise after CDS, each pixel's own gain and offset, the ramp's phase at random."""
+    Gaussian temporal noise after CDS, each pixel's own gain and offset, the ramp's phase at random.
+    Electrons are a packet's, transferred through TX."""
     shape = (n_frames, n_pixels)
     n_e = rng.poisson(exposure_e, shape) + rng.poisson(col.dark_e, shape)
-    noisy = n_e + rng.normal(0.0, col.sigma_e, shape)
+    noisy = n_e + rng.normal(0.0, col.sigma_packet_e(), shape)
     fpn = np.ones(n_pixels) if gain_fpn is None else gain_fpn
     off = np.zeros(n_pixels) if offset_fpn is None else offset_fpn
     dv = col.dvamp_of_electrons(np.maximum(noisy, 0.0), g) * fpn
-    dv = np.where(noisy < 0, noisy * col.cg_v * col.gain[g] * fpn, dv)
+    dv = np.where(noisy < 0, noisy * col.cg_packet() * col.gain[g] * fpn, dv)
     phase = rng.uniform(-0.5, 0.5, shape)
     r = col.ramp
     code = col.counts(col.position(dv) + off + phase, r.signal_counts) - col.counts(col.position(0.0) + phase, r.reset_counts)

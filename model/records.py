@@ -130,9 +130,9 @@ def record(path, out):
     (d / "ptc.txt").write_text(text)
     print(f"{corner}: linearity (gain, step mV, codes, DNL, INL) "
           f"{[(s['gain'], s['lsb_mv'], s['codes'], round(s['dnl_max'], 3), round(s['inl_max'], 3)) for s in lin]}; "
-          f"histogram {hs['read_noise_e']:.3f} e-; PTC {ptc['cg_uv_per_e']:.2f} uV/e- against {col.cg_v * 1e6:.2f}")
+          f"histogram {hs['read_noise_e']:.3f} e-; PTC {ptc['cg_uv_per_e']:.2f} uV/e- against {col.cg_packet() * 1e6:.2f}")
     return corner, {"figures": r["figures"], "spectrum": r.get("spectrum"), "linearity": lin, "histogram": hs,
-                    "ptc": ptc, "e_per_count": col.e_per_count(), "cg_uv_per_e": col.cg_v * 1e6}
+                    "ptc": ptc, "e_per_count": col.e_per_count(), "cg_uv_per_e": col.cg_packet() * 1e6}
 
 
 def summary(records, failed, run):
@@ -156,12 +156,13 @@ def summary(records, failed, run):
                          f"{s['dnl_max']:.3f} | {s['inl_max']:.3f} | {s['missing']} |")
     lines += ["", "## Read-noise histogram", "",
               f"Dark codes of one pixel over {DARK_FRAMES} frames (seed {SEED}): temporal noise from the model's",
-              "composed .noise estimate, dark-current shot noise, and the converter's quantisation.", "",
-              "| Corner | Read noise, coded (e- rms) | From .noise alone (e- rms) | Dark electrons | e- per count |",
+              "composed .noise estimate, dark-current shot noise, and the converter's quantisation, in",
+              "electrons of a transferred packet (the .noise estimate referred by a packet's CG).", "",
+              "| Corner | Read noise, coded (packet e- rms) | From .noise alone (packet e- rms) | Dark electrons | e- per count |",
               "|---|---|---|---|---|"]
     for corner, r in records.items():
         f = r["figures"]
-        lines.append(f"| {corner} | {r['histogram']['read_noise_e']:.3f} | {f['read_noise_e']:.3f} | "
+        lines.append(f"| {corner} | {r['histogram']['read_noise_e']:.3f} | {f['read_noise_packet_e']:.3f} | "
                      f"{f['dark_e']:.3f} | {r['e_per_count']:.4f} |")
     lines += ["", "## Photon transfer curve", "",
               f"model/ptc.py on {len(PTC_EXPOSURES)} exposures of {PTC_FRAMES} frames x {PTC_PIXELS} pixels, each pixel with",
@@ -185,13 +186,16 @@ def datasheet_table(records, run):
     def lin(gain, lsb, key):
         return lambda r: next(s[key] for s in r["linearity"] if s["gain"] == gain and s["lsb_mv"] == lsb)
     items = [
-        ("Read noise, .noise composed from the blocks", "e- rms", fig("read_noise_e")),
-        ("Read noise of coded dark frames (quantisation and dark-current shot noise in)", "e- rms",
-         lambda r: r["histogram"]["read_noise_e"]),
+        ("Read noise, .noise composed from the blocks, referred by the small-signal CG", "e- rms", fig("read_noise_e")),
+        ("The same noise in electrons of a transferred packet", "e- rms", fig("read_noise_packet_e")),
+        ("Read noise of coded dark frames, packet electrons (quantisation and dark-current shot noise in)",
+         "e- rms", lambda r: r["histogram"]["read_noise_e"]),
         ("Agreement with the whole chain's .noise (row model_agreement)", "%", fig("noise_agreement_pct")),
-        ("Conversion gain at the column line, small signal", "uV/e-", fig("cg_uv_per_e")),
+        ("Conversion gain at the column line, small signal at FD", "uV/e-", fig("cg_uv_per_e")),
+        ("Conversion gain of a transferred packet (pixel_cg's bench in the model)", "uV/e-", fig("cg_packet_uv_per_e")),
         ("Conversion gain from the photon transfer curve", "uV/e-", lambda r: r["ptc"]["cg_uv_per_e"]),
-        ("Electrons a count at gain 64, 3 mV a count", "e-", fig("e_per_count")),
+        ("Packet electrons a count at gain 64, 3 mV a count", "e-", fig("e_per_count")),
+        ("The model's 200 e- code above dark (before quantisation)", "counts", fig("code_200")),
         ("Column gain at gain 64, small signal", "", fig("gain64")),
         ("200 e- code against 200 CG G / 3 mV (row model_code)", "%", fig("code_error_pct")),
         ("DNL, gain 64, 3 mV, codes 0 to 237", "counts", lin(64, 3.0, "dnl_max")),

@@ -195,3 +195,17 @@ def test_bench_fails_outside_signoff():
     done = subprocess.run([sys.executable, str(ROOT / "model" / "bench.py")], env=env, capture_output=True, text=True)
     assert done.returncode != 0
     assert "not run by signoff" in done.stderr
+
+
+def test_a_packet_shared_with_the_photodiode_node_reads_lower_and_noisier():
+    # 0.8 fF more capacitance behind a packet: the code falls by 3.2 / 4.0, the noise in packet
+    # electrons rises by the same ratio
+    col = _column()
+    base = col.code_continuous(200)
+    col.c_pd = 0.8e-15
+    col.cg_packet_v = col.cg_v * 3.2 / 4.0
+    col.sigma_e = 2.0
+    assert col.code_continuous(200) == pytest.approx(base * 3.2 / 4.0, rel=2e-3)
+    assert col.predicted(200) == pytest.approx(col.code_continuous(200), rel=2e-3)
+    assert col.sigma_packet_e() == pytest.approx(2.0 * 4.0 / 3.2)
+    assert col.e_per_count() == pytest.approx(3e-3 / (col.cg_v * 0.8 * 64))

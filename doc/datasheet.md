@@ -4,7 +4,7 @@ Aldlume is one column of a low-light CMOS image sensor readout on SKY130: a 4T p
 follower's current source, a switched-capacitor column amplifier at gain 64 or 1, and a
 single-slope converter whose 10-bit up/down counter does correlated double sampling (CDS) in the
 digital domain, with an output latch and a token readout select. You get about one electron a
-count at gain 64 and a read noise near 2 e- rms.
+count at gain 64 and a read noise of about 2 e- rms.
 
 Every figure below names where it comes from: **extracted** (a drawn block's extracted
 netlist), **schematic** (one or more blocks of the bench are hand-written SPICE), or **model**
@@ -26,8 +26,8 @@ read-noise figure is an estimate from .noise and says so.
 
 | Mode | Setting | Use |
 |---|---|---|
-| Gain 64 | G64 high | low light: about 1.0 e- a count at 3 mV a count |
-| Gain 1 | G64 low | bright scenes: about 64 e- a count; CG1 (459 fF) loads VAMP for the loop's phase margin |
+| Gain 64 | G64 high | low light: about 1.2 e- of a transferred packet a count at 3 mV a count |
+| Gain 1 | G64 low | bright scenes: about 74 e- a count; CG1 (459 fF) loads VAMP for the loop's phase margin |
 | Line's ramps | 64-count reset ramp, 256-count signal ramp, 3 mV a count | the specification's conversion; codes 0 to about 237 above dark |
 | Full 10-bit range | a 512-count signal ramp at 1.5 mV a count | every positive code of the counter; recorded on the model only (doc/model_records.md, Linearity) |
 
@@ -278,13 +278,15 @@ measured CG against the model's own at each corner.
 ### Notes on the figures
 
 - Read noise is an estimate from .noise (the chain's deck, weighted by the CDS transfer of the two
-  ramps), referred to FD by the chain's small-signal gain, 47.8 uV/e- at the column line at tt.
-  pixel_cg's packet measurement reads 40.8 uV/e- at tt, because the bench's photodiode model ties
-  the photodiode node to FD for 1.5 us after the transfer (design notes, the model's section):
-  referred by that CG, read noise would be about 17% higher (2.2 e- at tt).
-- The model's coded read noise includes FD's dark current over the CDS interval: 3.7 e- at 85 C,
-  whose shot noise takes coded frames to 2.84 e- at ss_hot and 3.08 e- at ff_hot, above the 3 e-
-  stretch (which judges the .noise estimate, as the specification states it).
+  ramps), referred to FD by the chain's small-signal gain, 47.8 uV/e- at the column line at tt,
+  as the specification states it. A packet transferred through TX reads 40.8 uV/e- (pixel_cg),
+  because the benches' photodiode model ties the photodiode node to FD for 1.5 us after the
+  transfer (design notes, the model's two conversion gains): in electrons of such a packet the
+  read noise is 17% higher, 2.18 e- at tt (the model's table above).
+- The model's coded read noise, in packet electrons, includes FD's dark current over the CDS
+  interval (3.7 e- at 85 C), whose shot noise takes coded frames above the 3 e- stretch at 85 C
+  (the model's table above); the stretch judges the .noise estimate, as the specification states
+  it.
 - The model's agreement with the chain is a check of the composition of its block runs: both
   sides use the kit's device models. In the spectrum the chain's curve lies above the model's
   below about 1 kHz: the chain holds its open nodes by switches in weak conduction, the model by

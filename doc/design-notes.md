@@ -1251,11 +1251,11 @@ linearly between the dark and the 200 e- levels):
     code     = count(signal window) - count(reset window)    (clamped to -512 .. 511)
 
 The synchroniser's two edges are the same in both windows and cancel. model.code_error_pct
-compares the code before quantisation with 200 CG G / 3 mV from the small-signal CG and gain;
-row model_code holds it within 3%.
+compares the code before quantisation with 200 CG G / 3 mV from a packet's CG and the small-signal
+gain; row model_code holds it within 3%.
 
 Frames draw Poisson light and dark current (FD's leakage over T_cds), Gaussian temporal noise of
-the model's read noise, each pixel's gain (column gain and CG spread) and offset (the dark
+the model's read noise (in packet electrons, below), each pixel's gain (column gain and CG spread) and offset (the dark
 pedestal's spread) from the mismatch seeds, and a ramp phase at random, and code them through the
 equations above. The ramp and the clock are ideal in the model.
 
@@ -1267,18 +1267,25 @@ and writes doc/model_records.md: DNL and INL of every code at gain 64 and gain 1
 a read-noise histogram of 100000 dark frames; and the photon transfer curve measured on frames at
 ten exposures. `make datasheet-plots` draws the datasheet's curves from them.
 
-### The small-signal CG and pixel_cg's
+### Two conversion gains
 
-The model's CG is the small-signal one at FD's dark level, from an AC charge into FD, as the chain
-refers read noise. pixel_cg measures a 200 e- packet through the photodiode's charge model, which
-ties the photodiode node to FD through 100 kohm until 1.5 us after the transfer: the charge then
-spreads over FD and the photodiode node, the drawn transfer gate's source diffusion and its wiring.
-At tt the two are 47.8 uV/e- (model bench, extracted pair) and 40.8 uV/e- (pixel_cg): 0.5 fF of
-difference on about 3.1 fF, about the photodiode node's capacitance in the extracted pair (an
-estimate from the extracted netlist's capacitors, not a run). Read noise referred by pixel_cg's CG
-would be 17% higher (2.2 e- at tt), still inside the 3 e- stretch. A real pinned photodiode is
-empty and isolated after the transfer, which is the model's view; the bench's photodiode is kept
-as it is, because it keeps the dark pedestal small and its CG is the conservative one for row cg.
+The model keeps two conversion gains. The small-signal one, from an AC charge into FD at its dark
+level, refers noise, as the chain's read_noise bench does (47.8 uV/e- at tt). A transferred
+packet reads lower: pixel_cg, which the model runs at the corner's header, moves 200 e- through
+TX with the bench's photodiode model, and that model ties the photodiode node to FD through
+100 kohm until 1.5 us after the transfer, so the packet's charge spreads over FD and the
+photodiode node (the drawn transfer gate's source diffusion and its wiring). At tt the packet's CG
+is 40.8 uV/e-; with the follower's gain at dark, the model finds the node's share to be 0.52 fF
+against FD's 3.1 fF, and adds it to FD's capacitance when it converts a packet. Its 200 e- code is
+then 167.0 counts at tt, where the channel bench, on transistors, reads 167 (sign-off run of
+commit 9e8bc09 at tt). Without it the model read 194.8.
+
+Frames are in packet electrons: the model's temporal noise in volts is referred by the packet's
+CG, so its read noise there is 17% above the small-signal figure (2.18 e- at tt against 1.87 e-).
+A real pinned photodiode is empty and isolated after the transfer, which is the small-signal
+view; the bench's photodiode is kept as it is, because it keeps the dark pedestal small and its
+CG is the conservative one for row cg. The locked read_noise row refers noise as the
+specification states it, by the chain's own gain.
 
 ### Design failures
 
