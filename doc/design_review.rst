@@ -5,7 +5,7 @@ This is the project's one review table: every finding of the three reviews, its 
 the fix, and the run that covers it. The architecture's review (R1 to R11) and the second review
 of the plan (cases 1 to 3) were made by reading, before circuits existed; the review of the landed
 circuit (V1 to V7) ran single benches on the first landing. Unless a row says otherwise, figures
-are from the sign-off run of commit 9e8bc09 on 2026-12-20 (``signoff run`` on each configuration
+are from the sign-off run of commit 05409e3 on 2026-12-20 (``signoff run`` on each configuration
 in signoff/; no circuit changed since the run of commit 74584ff, and every figure here reads the
 same in both), at the four corners tt; ss_cold (ss, 1.62 V, -20 C); ss_hot (ss, 1.62 V, 85 C);
 ff_hot (ff, 1.98 V, 85 C). In that run the pixel pair, the OTA and the capacitor array are their
@@ -41,8 +41,10 @@ Design review of the architecture
      - 12 us line, AZ1 2.0 us after RST falls, SMP 0.5 us before AZ1.
      - channel: col_drift_counts, COL's move from AZ1 opening to the dark line's reset crossing.
      - Settled at tt and ss_cold: 0.46 and 0.61 counts. Open at 85 C: 4.93 counts at ss_hot,
-       2.51 at ff_hot, from FD's junction leakage (the dark current), which the dark line's code
-       takes out (dark code at most 6 counts); listed in signoff/pending.
+       2.51 at ff_hot. FD's leakage (the dark current, which the dark line's code takes out; dark
+       code at most 6 counts) accounts for about 2.1 and 2.0 counts of these (the model bench's
+       front-end run, leakage at FD's operating point over the same 2.05 us); about 2.9 counts
+       at ss_hot are not yet explained. Listed in signoff/pending.
    * - R4
      - AZ2 opened 0.1 us after AZ1 and stored only part of AZ1's step.
      - AZ2 1 us after AZ1, the reset ramp 1 us after AZ2; a dummy switch on INN.

@@ -1277,8 +1277,18 @@ TX with the bench's photodiode model, and that model ties the photodiode node to
 photodiode node (the drawn transfer gate's source diffusion and its wiring). At tt the packet's CG
 is 40.8 uV/e-; with the follower's gain at dark, the model finds the node's share to be 0.52 fF
 against FD's 3.1 fF, and adds it to FD's capacitance when it converts a packet. Its 200 e- code is
-then 167.0 counts at tt, where the channel bench, on transistors, reads 167 (sign-off run of
-commit 9e8bc09 at tt). Without it the model read 194.8.
+then 167.0 counts at tt; without it the model read 194.8. Against the channel bench's 200 e-
+code above dark from CMP's edges, on transistors, in the sign-off run of commit 05409e3:
+
+| Corner | Model (counts) | Channel, from CMP's edges (counts) | Channel, counter's code |
+|---|---|---|---|
+| tt | 166.97 | 167.97 | 167 |
+| ss_cold | 167.89 | 169.60 | 169 |
+| ss_hot | 163.79 | 164.12 | 164 |
+| ff_hot | 159.70 | 160.39 | 160 |
+
+The two are separate runs of separate benches, compared here by hand; no row joins them, since
+benches share no results.
 
 Frames are in packet electrons: the model's temporal noise in volts is referred by the packet's
 CG, so its read noise there is 17% above the small-signal figure (2.18 e- at tt against 1.87 e-).
