@@ -20,11 +20,13 @@ import sys
 
 import numpy as np
 
-ELECTRON = 1.602176634e-19
-T_CDS = 3.5e-6
-F_REF = 3e4
-# Sub-components that ngspice lists beside each device's total output noise.
-_PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf|shot)$")
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
+import noise  # noqa: E402
+import spice  # noqa: E402
+
+ELECTRON = noise.ELECTRON
+T_CDS = noise.T_CDS
+F_REF = noise.F_REF
 # Instance paths of the deck (chain_ac.sp) and the block each belongs to; first match wins.
 BLOCKS = [
     ("xpix.", "pixel_pair"),
@@ -42,60 +44,22 @@ class RawError(ValueError):
 
 
 def read_raw(path):
-    """Vectors of the first plot in an ngspice ASCII raw file, as {name: numpy array}."""
-    if not os.path.isfile(path):
-        raise RawError(f"{path}: no such file")
-    lines = open(path, errors="replace").read().split("\n")
-    head = {}
-    names = []
-    i = 0
-    while i < len(lines) and not lines[i].startswith("Variables:"):
-        if ":" in lines[i]:
-            key, _, value = lines[i].partition(":")
-            head[key.strip()] = value.strip()
-        i += 1
+    """Vectors of the noise plot in an ngspice ASCII raw file, as {name: numpy array}."""
     try:
-        count = int(head["No. Variables"])
-        points = int(head["No. Points"])
-    except (KeyError, ValueError):
-        raise RawError(f"{path}: no variable or point count; not an ASCII raw file") from None
-    if "Noise Spectral Density" not in head.get("Plotname", ""):
-        raise RawError(f"{path}: plot is {head.get('Plotname')!r}, not the noise spectra")
-    for line in lines[i + 1:i + 1 + count]:
-        parts = line.split()
-        if len(parts) < 2:
-            raise RawError(f"{path}: garbled variable line {line!r}")
-        names.append(parts[1])
-    start = i + 1 + count
-    if start >= len(lines) or not lines[start].startswith("Values:"):
-        raise RawError(f"{path}: no Values section")
-    words = " ".join(lines[start + 1:]).split()
-    if len(words) != points * (count + 1):
-        raise RawError(f"{path}: {len(words)} numbers where {points} points of {count} values need {points * (count + 1)}")
-    try:
-        table = np.array(words, dtype=float).reshape(points, count + 1)
-    except ValueError as error:
-        raise RawError(f"{path}: unparsable number ({error})") from None
-    if not np.all(table[:, 0] == np.arange(points)):
-        raise RawError(f"{path}: point indices out of order")
-    return {name: table[:, k + 1] for k, name in enumerate(names)}
+        vectors, plot = spice.read_raw(path)
+    except spice.SpiceError as error:
+        raise RawError(str(error)) from None
+    if "Noise Spectral Density" not in plot:
+        raise RawError(f"{path}: plot is {plot!r}, not the noise spectra")
+    return vectors
 
 
-def interval_weights(f, tcds=T_CDS):
-    """Exact integral of 4 sin^2(pi f T) over each interval [f[k], f[k+1]]."""
-    f = np.asarray(f, dtype=float)
-    if f.ndim != 1 or len(f) < 2 or np.any(np.diff(f) <= 0) or f[0] <= 0:
-        raise ValueError("frequencies must rise, be positive and number two or more")
-    s = np.sin(2 * np.pi * f * tcds)
-    return 2 * np.diff(f) - np.diff(s) / (np.pi * tcds)
+interval_weights = noise.cds_weight
 
 
 def cds_volts(f, density, tcds=T_CDS):
     """rms volts after CDS of an output noise density (V/rtHz) given at the frequencies f."""
-    p = np.asarray(density, dtype=float) ** 2
-    if not np.all(np.isfinite(p)):
-        raise ValueError("the noise spectrum holds nan or inf")
-    return math.sqrt(float(np.sum(0.5 * (p[1:] + p[:-1]) * interval_weights(f, tcds))))
+    return math.sqrt(noise.cds_power(f, np.asarray(density, dtype=float) ** 2, tcds))
 
 
 def gain_per_electron(f, onoise, inoise, f_ref=F_REF):
@@ -164,7 +128,7 @@ def follower_flicker(vectors, follower="xsfa"):
 
 def block_of(name):
     """The block of a device's output-noise vector: onoise.m.xpix.xsfa.msky130_... -> pixel_pair."""
-    path = re.sub(r"^[a-z]\.", "", re.sub(r"^onoise[._]", "", name.lower()))
+    path = noise.device_path(name) or ""
     for prefix, block in BLOCKS:
         if path.startswith(prefix):
             return block
@@ -179,19 +143,11 @@ def analyse(vectors, tcds=T_CDS):
     f, onoise = vectors["frequency"], vectors["onoise_spectrum"]
     gain = gain_per_electron(f, onoise, vectors["inoise_spectrum"])
     total = cds_volts(f, onoise, tcds) / gain
-    devices = {name: v for name, v in vectors.items()
-               if name.startswith("onoise") and name != "onoise_spectrum" and not _PART.search(name)}
-    if not devices:
-        raise RawError("the noise plot has no device contributions (run .noise with points per summary)")
-    # The devices' powers must add up to the total: anything else means a misread file.
-    summed = np.sqrt(sum(v ** 2 for v in devices.values()))
-    if np.max(np.abs(summed / onoise - 1)) > 0.02:
-        raise RawError("the devices' noise does not add up to onoise_spectrum")
-    shares = {}
-    for name, v in devices.items():
-        block = block_of(name)
-        shares[block] = shares.get(block, 0.0) + (cds_volts(f, v, tcds) / gain) ** 2
-    return total, gain, {block: math.sqrt(power) for block, power in shares.items()}
+    try:
+        power = noise.by_block(vectors, BLOCKS, rest="bench")
+    except ValueError as error:
+        raise RawError(str(error)) from None
+    return total, gain, {block: math.sqrt(noise.cds_power(f, p, tcds)) / gain for block, p in power.items()}
 
 
 def main(argv=None):
@@ -224,7 +180,6 @@ def main(argv=None):
                 raise ValueError(f"{cells}: no such file (the run's netlist, for the follower's name)")
             follower = follower_in(open(cells, errors="replace").read())
             chain = cds_volts(f, follower_flicker(vectors, follower), args.tcds) / gain
-            sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "model"))
             import sf_sizing
             try:
                 got = sf_sizing.predict(os.environ.get("PDK_ROOT", "/opt/pdk"), section, float(temp),

@@ -5,7 +5,6 @@ import argparse
 import json
 import math
 import re
-import subprocess
 import sys
 from concurrent.futures import ThreadPoolExecutor
 from pathlib import Path
@@ -18,6 +17,8 @@ import noise  # noqa: E402
 import spice  # noqa: E402
 
 ROOT = spice.ROOT
+sys.path.insert(0, str(ROOT / "benches"))
+import cds_noise  # noqa: E402  the read_noise bench's own integral, for the reference
 SEEDS = range(1, 11)
 PACKET_E = 200
 DARK_FRAMES = 20000
@@ -42,19 +43,10 @@ def sample_header(header, seed, workdir):
 
 def bench_deck(name, workdir, header, netlist):
     """One of the project's bench decks, run as it stands on a header and netlist; its log."""
-    workdir = Path(workdir)
-    workdir.mkdir(parents=True, exist_ok=True)
     text = (ROOT / "benches" / f"{name}.sp").read_text()
     title, _, body = text.partition("\n")
     body = body.replace(".include inc/", f".include {ROOT}/benches/inc/").replace(".include ../spice/", f".include {ROOT}/spice/")
-    (workdir / f"{name}.sp").write_text(f"{title}\n.include {header}\n.include {netlist}\n{body}")
-    (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    with open(workdir / f"{name}.log", "w") as log:
-        done = subprocess.run(["ngspice", "-b", f"{name}.sp"], cwd=workdir, stdout=log, stderr=subprocess.STDOUT, timeout=1800)
-    text = (workdir / f"{name}.log").read_text(errors="replace")
-    if done.returncode != 0:
-        raise spice.SpiceError(f"the bench deck {name} failed; see {workdir / (name + '.log')}")
-    return text
+    return spice.run_deck(name, f"{title}\n.include {header}\n.include {netlist}\n{body}", workdir)
 
 
 def printed(text, name):
@@ -66,19 +58,13 @@ def printed(text, name):
 
 
 def chain_reference(env, workdir):
-    """The transistors' estimate: the read_noise bench's deck on the whole chain, and its
-    CDS integral (benches/cds_noise.py)."""
+    """The transistors' estimate: the read_noise bench's deck on the whole chain, and its CDS
+    integral (benches/cds_noise.py); also the chain's density referred to FD (e-^2/Hz)."""
     workdir = Path(workdir)
     bench_deck("chain_ac", workdir, env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"])
-    post = subprocess.run([sys.executable, str(ROOT / "benches" / "cds_noise.py"), str(workdir / "noise_hold.raw")],
-                          capture_output=True, text=True, timeout=300)
-    found = re.findall(r"^noise_e = (\S+)$", post.stdout, re.M)
-    if post.returncode != 0 or len(found) != 1:
-        raise spice.SpiceError(f"cds_noise.py gave no noise_e: {post.stderr.strip()[-300:]}")
-    v, _ = spice.read_raw(workdir / "noise_hold.raw")
-    f = v["frequency"]
-    g = noise.at(f, v["onoise_spectrum"] / v["inoise_spectrum"] * 2 * math.pi * f * noise.ELECTRON, noise.F_REF)
-    return float(found[0]), (v["onoise_spectrum"] / g) ** 2
+    vectors = cds_noise.read_raw(str(workdir / "noise_hold.raw"))
+    total, gain, _ = cds_noise.analyse(vectors)
+    return total, (vectors["onoise_spectrum"] / gain) ** 2
 
 
 def gain_samples(env, workdir, col_dc):
@@ -109,7 +95,8 @@ def pixel_samples(env, workdir):
 
 
 def step_transfer(raw, dark_index=2, steps=19):
-    """Settled (COL, VAMP) at the end of each step of the amplifier deck, from dark."""
+    """Settled (COL, VAMP) at the end of each step of the amplifier deck, from dark: amp.sp's
+    column line steps every 1.5 us from 1 us, and is read 50 ns before each next step."""
     v, _ = spice.read_raw(raw)
     t = v["time"]
     ends = np.array([(1 + 1.5 * k + 1.45) * 1e-6 for k in range(steps)])
@@ -126,15 +113,16 @@ def blocks(env, workdir):
     h, n = env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"]
     fe = spice.run("front_end.sp", w / "front_end", h, n)
     col_dc = spice.scalar(fe, "fe.col_op_v")
-    y = [float(x) for x in fe["fe.ycol_100k"][0]]
+    y = spice.rows(fe, "fe.ycol_100k", 2)[0]
     amp = spice.run("amp.sp", w / "amp", h, n, {"col_dc": col_dc, "ycol_re": y[0], "ycol_im": y[1]})
     vamp_dc = step_transfer(w / "amp" / "amp_tran64.raw")[2]   # dark, after the auto-zero
     cmp = spice.run("comparator.sp", w / "comparator", h, n, {"vamp_dc": vamp_dc})
     return fe, amp, cmp, col_dc, vamp_dc
 
 
-def fit(env, workdir, fe, amp, cmp, delay):
-    """The model's parameters and its noise prediction from the block runs."""
+def fit(workdir, fe, amp, cmp):
+    """The model's parameters (all but the comparator's delays) and its noise prediction from
+    the block runs."""
     w = Path(workdir)
     vf, _ = spice.read_raw(w / "front_end" / "fe_noise.raw")
     va, _ = spice.read_raw(w / "amp" / "amp_noise.raw")
@@ -154,14 +142,13 @@ def fit(env, workdir, fe, amp, cmp, delay):
         fd_v=curve[:, 0], col_v=curve[:, 1], fd_c=curve[:, 2],
         amp_dcol={g: s[0] for g, s in steps.items()}, amp_dvamp={g: s[1] for g, s in steps.items()},
         k_ramp=spice.scalar(cmp, "cmp.k_vamp_ramp"),
-        delay_v=np.array([0.0, delay["dv"]]), delay_s=np.array([delay["rst"], delay["sig"]]),
+        delay_v=np.array([0.0, 1.0]), delay_s=np.zeros(2),
         cg_v=noise.at(f, g_fe, noise.F_REF), gain={64: noise.at(f, h_amp, noise.F_REF), 1: spice.scalar(amp, "amp.gain1")},
         sigma_e=total, dark_e=max(leak, 0.0) * noise.T_CDS / noise.ELECTRON)
     # rejection at 1 MHz, referred to FD: |VAMP/FD| / |VAMP/AVDD|
     k1 = int(np.argmin(np.abs(f - 1e6)))
-    col_fd = complex(*map(float, fe["fe.col_fd_1m"][0]))
-    col_av = complex(*map(float, fe["fe.col_avdd"][0]))
-    vamp_av = complex(*map(float, amp["amp.vamp_avdd"][0]))
+    col_fd, col_av, vamp_av = (complex(*spice.rows(found, key, 2)[0])
+                               for found, key in ((fe, "fe.col_fd_1m"), (fe, "fe.col_avdd"), (amp, "amp.vamp_avdd")))
     psrr = 20 * math.log10(abs(col_fd * h_amp[k1]) / abs(col_av * h_amp[k1] + vamp_av))
     return col, total, g_e, share, psrr, spectrum
 
@@ -184,7 +171,7 @@ def code_figures(col):
     out["code_200"] = code
     out["code_predicted_200"] = pred
     out["code_error_pct"] = abs(code / pred - 1) * 100
-    levels, edges = convert.code_edges(col, 64)
+    levels, edges = convert.code_edges(col, col.dvamp_of_electrons, 4 * col.ramp.signal_counts * col.e_per_count())
     dnl, inl, _ = convert.linearity(levels, edges)
     out["codes_gain64"] = len(levels) - 1
     out["dnl_max_counts"] = float(np.max(np.abs(dnl)))
@@ -208,17 +195,14 @@ def main():
             packet = pool.submit(pixel_packet, env, work / "pixel_cg")
             fe, amp, cmp, col_dc, vamp_dc = blocks(env, work)
             seeds = None if args.no_seeds else pool.submit(gain_samples, env, work / "seeds", col_dc)
-            # the delay deck needs the packet's step at VAMP, from the model so far
-            col0, *_ = fit(env, work, fe, amp, cmp, {"dv": 0.5, "rst": 0.0, "sig": 0.0})
-            with_packet(col0, packet.result())
-            dv = float(col0.dvamp_of_electrons(PACKET_E))
-            zout = spice.scalar(amp, "amp.zout_ohm")
-            dl = spice.run("cmp_delay.sp", work / "cmp_delay", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
-                           {"vamp_dc": vamp_dc, "dvamp": dv, "r_amp": zout})
-            delay = {"dv": spice.scalar(dl, "dly.vamp_sig_v") - spice.scalar(dl, "dly.vamp_rst_v"),
-                     "rst": spice.scalar(dl, "dly.delay_rst_ns") * 1e-9, "sig": spice.scalar(dl, "dly.delay_sig_ns") * 1e-9}
-            col, total, g_e, share, psrr, spectrum = fit(env, work, fe, amp, cmp, delay)
+            col, total, g_e, share, psrr, spectrum = fit(work, fe, amp, cmp)
             with_packet(col, packet.result())
+            # the delay deck steps VAMP by the packet's step from the model; its delays complete it
+            dv = float(col.dvamp_of_electrons(PACKET_E))
+            dl = spice.run("cmp_delay.sp", work / "cmp_delay", env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"],
+                           {"vamp_dc": vamp_dc, "dvamp": dv, "r_amp": spice.scalar(amp, "amp.zout_ohm")})
+            col.delay_v = np.array([0.0, spice.scalar(dl, "dly.vamp_sig_v") - spice.scalar(dl, "dly.vamp_rst_v")])
+            col.delay_s = np.array([spice.scalar(dl, "dly.delay_rst_ns"), spice.scalar(dl, "dly.delay_sig_ns")]) * 1e-9
             chain, chain_density = ref.result()
             gains = None if seeds is None else seeds.result()
             peds, cgs = (None, None) if pix is None else pix.result()
@@ -238,8 +222,8 @@ def main():
             "gain64": col.gain[64],
             "gain1": col.gain[1],
             "k_ramp": col.k_ramp,
-            "delay_ns": delay["rst"] * 1e9,
-            "delay_diff_counts": abs(delay["sig"] - delay["rst"]) / col.ramp.t_clk,
+            "delay_ns": col.delay_s[0] * 1e9,
+            "delay_diff_counts": abs(col.delay_s[1] - col.delay_s[0]) / col.ramp.t_clk,
             "psrr_db": psrr,
             "dark_e": col.dark_e,
             "e_per_count": col.e_per_count(),

@@ -84,12 +84,15 @@ class Column:
         f = np.ceil(np.asarray(pos) - 0.5)
         return np.clip(f + 1, 0, window)
 
-    def code(self, dvamp_signal, dvamp_reset=0.0):
-        """The counter's code: signal count minus reset count, clamped to ten bits."""
-        r = self.ramp
-        c = self.counts(self.position(dvamp_signal), r.signal_counts) - \
-            self.counts(self.position(dvamp_reset), r.reset_counts)
+    def code_at(self, pos_signal, pos_reset):
+        """The counter's code from the two falls' positions: signal count minus reset count,
+        clamped to ten bits."""
+        c = self.counts(pos_signal, self.ramp.signal_counts) - self.counts(pos_reset, self.ramp.reset_counts)
         return np.clip(c, -512, 511)
+
+    def code(self, dvamp_signal, dvamp_reset=0.0):
+        """The counter's code for VAMP's rises at the two conversions."""
+        return self.code_at(self.position(dvamp_signal), self.position(dvamp_reset))
 
     # ---- the whole chain
     def dvamp_of_electrons(self, n_e, g=64):
@@ -126,15 +129,15 @@ def transitions(x, code_cont, first, last):
     return levels[inside], np.interp(levels[inside], y, x)
 
 
-def code_edges(col, g=64, input_max_e=None):
-    """Transition levels in electrons of every code that the signal window reaches: from the
-    first code above dark to the last before the window, the amplifier or the pixel runs out."""
-    top = input_max_e or 4 * col.ramp.signal_counts * col.e_per_count(g)
-    n = np.linspace(0.0, top, 20001)
-    pos = col.position(col.dvamp_of_electrons(n, g))
+def code_edges(col, dvamp_of, top, points=20001):
+    """Transition levels of every code that the signal window reaches, against an input from 0 to
+    top that dvamp_of turns into VAMP's rise: from the first code above dark to the last before the
+    window, the amplifier or the pixel runs out."""
+    x = np.linspace(0.0, top, points)
+    pos = col.position(dvamp_of(x))
     pos = np.where(pos <= col.ramp.signal_counts - 0.5, pos, np.nan)
     first = math.floor(col.position(0.0) + 0.5) + 1
-    return transitions(n, pos + 0.5, first, col.ramp.signal_counts)
+    return transitions(x, pos + 0.5, first, col.ramp.signal_counts)
 
 
 def linearity(levels, edges):
@@ -164,7 +167,7 @@ def frames(col, exposure_e, n_frames, n_pixels, rng, g=64, gain_fpn=None, offset
     off = np.zeros(n_pixels) if offset_fpn is None else offset_fpn
     dv = col.dvamp_of_electrons(np.maximum(noisy, 0.0), g) * fpn
     dv = np.where(noisy < 0, noisy * col.cg_packet() * col.gain[g] * fpn, dv)
+    if not np.all(np.isfinite(dv)):
+        raise ValueError(f"an exposure of {exposure_e:g} e- runs past the simulated pixel or amplifier")
     phase = rng.uniform(-0.5, 0.5, shape)
-    r = col.ramp
-    code = col.counts(col.position(dv) + off + phase, r.signal_counts) - col.counts(col.position(0.0) + phase, r.reset_counts)
-    return np.clip(code, -512, 511).astype(np.int64)
+    return col.code_at(col.position(dv) + off + phase, col.position(0.0) + phase).astype(np.int64)

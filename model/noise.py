@@ -13,29 +13,40 @@ F_REF = 3e4             # settled: above the holds' poles, far below the chain's
 _PART = re.compile(r"\.(1overf|id|igb|igd|igs|rbdb|rbpb|rbpd|rbps|rbsb|rd|rg|rs)$|_(thermal|1overf|shot)$")
 
 
-def device_totals(vectors):
-    """{instance path: output density} of every device's total noise in a noise plot."""
+def device_path(name):
+    """The instance path of a device's total in a noise plot (onoise.m.xpix.xsfa.msky130_... ->
+    xpix.xsfa.msky130_...), or None for the totals of the plot and the devices' parts."""
+    low = name.lower()
+    if not low.startswith("onoise") or low in ("onoise_spectrum", "onoise_total") or _PART.search(low):
+        return None
+    return re.sub(r"^[a-z]\.", "", re.sub(r"^onoise[._]", "", low))
+
+
+def device_totals(vectors, total=None):
+    """{instance path: output density} of every device's total in a noise plot. With the plot's
+    total density, the devices' powers must add up to it within 2%, or the plot is misread."""
     found = {}
     for name, v in vectors.items():
-        low = name.lower()
-        if not low.startswith("onoise") or low in ("onoise_spectrum", "onoise_total") or _PART.search(low):
-            continue
-        path = re.sub(r"^[a-z]\.", "", re.sub(r"^onoise[._]", "", low))
-        found[path] = np.asarray(v, dtype=float)
+        path = device_path(name)
+        if path is not None:
+            found[path] = np.asarray(v, dtype=float)
     if not found:
-        raise ValueError("the noise plot lists no device's noise")
+        raise ValueError("the noise plot lists no device's noise (run .noise with points per summary)")
+    if total is not None:
+        summed = np.sqrt(sum(v ** 2 for v in found.values()))
+        if np.max(np.abs(summed / np.asarray(total, dtype=float) - 1)) > 0.02:
+            raise ValueError("the devices' noise does not add up to the plot's total")
     return found
 
 
-def by_block(vectors, blocks):
+def by_block(vectors, blocks, rest=None):
     """Noise power density (V^2/Hz) of each block, from instance-path prefixes [(prefix, block)];
-    devices under no prefix are left out (the next block's own, or the bench's)."""
+    devices under no prefix go to rest, or are left out (the next block's own, or the bench's)."""
     power = {}
-    for path, density in device_totals(vectors).items():
-        for prefix, block in blocks:
-            if path.startswith(prefix):
-                power[block] = power.get(block, 0.0) + density ** 2
-                break
+    for path, density in device_totals(vectors, vectors.get("onoise_spectrum")).items():
+        block = next((b for prefix, b in blocks if path.startswith(prefix)), rest)
+        if block is not None:
+            power[block] = power.get(block, 0.0) + density ** 2
     return power
 
 

@@ -45,20 +45,11 @@ def load(path):
     return convert.Column(**c), r
 
 
-def column_edges(col, g, window):
-    """Transition levels of every code in the signal window, against the column line's fall (V)."""
-    x = np.linspace(0.0, 1.2 * window * col.ramp.lsb_v / col.gain[g], 40001)
-    pos = col.position(col.vamp_rise(x, g))
-    pos = np.where(pos <= window - 0.5, pos, np.nan)
-    first = math.floor(col.position(0.0) + 0.5) + 1
-    return convert.transitions(x, pos + 0.5, first, window)
-
-
 def linearity(col):
     rows, summary = [], []
     for g, lsb, window in MODES:
         c = replace(col, ramp=replace(col.ramp, lsb_v=lsb, signal_counts=window))
-        levels, edges = column_edges(c, g, window)
+        levels, edges = convert.code_edges(c, lambda x, c=c, g=g: c.vamp_rise(x, g), 1.2 * window * lsb / c.gain[g], 40001)
         dnl, inl, step = convert.linearity(levels, edges)
         levels = levels - float(c.counts(c.position(0.0), c.ramp.reset_counts))   # counts to codes
         rows += [(g, lsb * 1e3, int(j), e * 1e3, d, i) for j, e, d, i in zip(levels, edges, np.append(dnl, np.nan), inl)]

@@ -25,13 +25,12 @@ def compose(deck, header, netlist, params=None):
     return "\n".join(lines) + "\n" + body.replace("$ROOT", str(ROOT))
 
 
-def run(deck, workdir, header, netlist, params=None, timeout=900):
-    """Run one block deck in workdir; its echoed figures as {name: [words]}."""
+def run_deck(name, text, workdir, timeout=1800):
+    """Run a deck's text as workdir/NAME.sp in ngspice, as signoff runs its decks; its log."""
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    name = Path(deck).stem
     (workdir / ".spiceinit").write_text("set ngbehavior=hsa\nset num_threads=1\n")
-    (workdir / f"{name}.sp").write_text(compose(deck, header, netlist, params))
+    (workdir / f"{name}.sp").write_text(text)
     log = workdir / f"{name}.log"
     try:
         with open(log, "w") as out:
@@ -45,7 +44,13 @@ def run(deck, workdir, header, netlist, params=None, timeout=900):
     if done.returncode != 0 or re.search(r"^\s*(Error|ERROR)\b", text, re.M):
         tail = "\n".join(text.splitlines()[-15:])
         raise SpiceError(f"{name}: ngspice failed (exit {done.returncode}); see {log}\n{tail}")
-    return echoed(text, name)
+    return text
+
+
+def run(deck, workdir, header, netlist, params=None, timeout=900):
+    """Run one block deck of model/decks in workdir; its echoed figures as {name: [words]}."""
+    name = Path(deck).stem
+    return echoed(run_deck(name, compose(deck, header, netlist, params), workdir, timeout), name)
 
 
 def echoed(text, name="deck"):
@@ -119,6 +124,8 @@ def read_raw(path):
         table = np.array(words, dtype=float).reshape(points, 1 + count * per)
     except ValueError as error:
         raise SpiceError(f"{path}: unparsable number ({error})") from None
+    if not np.all(table[:, 0] == np.arange(points)):
+        raise SpiceError(f"{path}: point indices out of order")
     data = table[:, 1:]
     if is_complex:
         data = data[:, 0::2] + 1j * data[:, 1::2]

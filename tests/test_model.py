@@ -79,11 +79,16 @@ def test_by_block_sums_devices_and_leaves_out_parts_and_others():
         "onoise.m.xpix.xsfa.msky130_fd_pr__pfet_01v8.1overf": _flat(100.0),
         "onoise.m.xpix.xsfb.msky130_fd_pr__pfet_01v8": _flat(4.0),
         "onoise.m.xamp.xota.x1.msky130_fd_pr__nfet_01v8": _flat(7.0),
-        "onoise_spectrum": _flat(9.0),
+        "onoise_spectrum": _flat(math.sqrt(9.0 + 16.0 + 49.0)),
     }
     p = noise.by_block(vec, [("xpix.", "pixel")])
     assert list(p) == ["pixel"]
     assert p["pixel"][0] == pytest.approx(25.0)
+    assert noise.by_block(vec, [("xpix.", "pixel")], rest="bench")["bench"][0] == pytest.approx(49.0)
+    # a total that the devices do not add up to is a misread plot
+    vec["onoise_spectrum"] = _flat(9.0)
+    with pytest.raises(ValueError):
+        noise.by_block(vec, [("xpix.", "pixel")])
 
 
 def test_same_grid_refuses_different_grids():

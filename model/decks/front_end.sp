@@ -3,6 +3,7 @@
 .option gmin=1e-15
 .param vrst=0.12 tx_lo=-0.3 rst_lo=-0.3 rs_on=-0.3
 .param fdh=0.12 rhold=300g
+.csparam rhold_op={rhold}
 .include $ROOT/benches/inc/supplies.inc
 .include $ROOT/benches/inc/bias.inc
 .include $ROOT/benches/inc/amp_vref.inc
@@ -55,7 +56,7 @@ set filetype=ascii
 * operating point
 op
 let i_sf_ua = abs(@m.xcb.xmb1.msky130_fd_pr__pfet_01v8[id] + @m.xcb.xmb2.msky130_fd_pr__pfet_01v8[id]) * 1e6
-let i_fd_leak_pa = (v(fdh) - v(xpix.fda)) / 300e9 * 1e12
+let i_fd_leak_pa = (v(fdh) - v(xpix.fda)) / rhold_op * 1e12
 echo "fe.col_op_v = $&v(col)"
 echo "fe.fd_op_v = $&v(xpix.fda)"
 echo "fe.vamp_op_v = $&v(vamp)"
