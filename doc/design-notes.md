@@ -1013,9 +1013,11 @@ exact integral,
 
     W = 2 (f2 - f1) - (sin(2 pi f2 T) - sin(2 pi f1 T)) / (pi T),
 
-times the mean of S_out at its two ends (S_out is smooth in f, the weight is not). Each device's
-share comes the same way from its own output density; the shares are summed by block, and their
-powers add up to the total. The chain's bandwidth from FD, chain_bw_khz, is where
+times the mean of S_out at its two ends (S_out is smooth in f, the weight is not). Each block's
+share comes the same way from the sum of its devices' output powers; the devices' powers must add
+up to the plot's total within 2%, or the file is taken as misread. The raw reader, the weight's
+integral and the grouping of devices into blocks are model/spice.py's and model/noise.py's, which
+the model of errors and noise uses too. The chain's bandwidth from FD, chain_bw_khz, is where
 |G(f)| / |G(30 kHz)| first falls below 1/sqrt(2) above 30 kHz.
 
 For the row sf_sizing (V3), the share of pixel A's follower's flicker component (the pfet_01v8
