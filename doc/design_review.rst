@@ -5,7 +5,7 @@ This is the project's one review table: every finding of the three reviews, its 
 the fix, and the run that covers it. The architecture's review (R1 to R11) and the second review
 of the plan (cases 1 to 3) were made by reading, before circuits existed; the review of the landed
 circuit (V1 to V7) ran single benches on the first landing. Unless a row says otherwise, figures
-are from the sign-off run of commit 05409e3 on 2026-12-20 (``signoff run`` on each configuration
+are from the sign-off run of commit 2ccc941 on 2026-12-20 (``signoff run`` on each configuration
 in signoff/; no circuit changed since the run of commit 74584ff, and every figure here reads the
 same in both), at the four corners tt; ss_cold (ss, 1.62 V, -20 C); ss_hot (ss, 1.62 V, 85 C);
 ff_hot (ff, 1.98 V, 85 C). In that run the pixel pair, the OTA and the capacitor array are their

@@ -1280,7 +1280,7 @@ photodiode node (the drawn transfer gate's source diffusion and its wiring). At 
 is 40.8 uV/e-; with the follower's gain at dark, the model finds the node's share to be 0.52 fF
 against FD's 3.1 fF, and adds it to FD's capacitance when it converts a packet. Its 200 e- code is
 then 167.0 counts at tt; without it the model read 194.8. Against the channel bench's 200 e-
-code above dark from CMP's edges, on transistors, in the sign-off run of commit 05409e3:
+code above dark from CMP's edges, on transistors, in the sign-off run of commit 2ccc941:
 
 | Corner | Model (counts) | Channel, from CMP's edges (counts) | Channel, counter's code |
 |---|---|---|---|
