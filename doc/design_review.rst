@@ -208,9 +208,9 @@ Design review of the landed circuit
 Design review of the released channel and of the fourth step
 ------------------------------------------------------------
 
-The review of commit 61c6650 (W1 to W10) and of the plan's fourth step (M3, M4). Figures are from
-the sign-off run named at the head of README.md's results table unless a row names another run;
-the pixel pair is extracted in them.
+The review of commit 61c6650 (W1 to W10), of the plan's fourth step (M3, M4) and of the
+documents' supply rejection (S1). Figures are from the sign-off run named at the head of
+README.md's results table unless a row names another run; the pixel pair is extracted in them.
 
 .. list-table::
    :header-rows: 1
@@ -315,6 +315,12 @@ the pixel pair is extracted in them.
      - Mended in part: 3.49 counts at ss_hot, 2.23 at ff_hot on the pixel before the boost
        (commit 0863fbe); the rest is FD's dark current, listed under R3 (6.37 and 5.04 counts
        with the boost, the sign-off run of commit 47c30fc).
+   * - S1
+     - The stretch needs the benches' off rail; VREF's ripple reaches VAMP with the noise gain,
+       unstated.
+     - Both stated in README.md and the datasheet.
+     - tools/rail_sweep.sh on commit 74584ff; VREF's ripple not benched.
+     - Stated; 39.8 dB at tt, 30 dB rail.
 
 Findings of the landed circuit's review left for later
 ------------------------------------------------------

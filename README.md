@@ -89,13 +89,17 @@ Figures from the sign-off run of commit 47c30fc on 2026-12-21 (signoff run on ea
 | gain_mismatch (cap_array) | Column gain mismatch at gain 64 before trim, capacitors included, extracted (sigma/mean; 0.005 is 0.5%) | at most 0.005, (sigma/mean, 30 samples) | 0.002273 | 0.002273 | 0.002273 |  | met | extracted |
 <!-- results end -->
 
+The psrr rows use the benches' row-select off rail (two RC sections, about 56 dB at 1 MHz). At
+the least attenuation that the conditions of use allow, 30 dB, rejection is 39.8 dB at tt
+(tools/rail_sweep.sh), so the 34 dB limit holds and the 40 dB stretch is not met.
+
 ## Conditions of use
 
 | Item | Condition |
 |---|---|
 | AVDD, DVDD | 1.62 to 1.98 V, separate pins and grounds (AGND, DGND); -20 to 85 C |
 | IREF | 1 uA into bias_gen's IREF, from a source of 200 Mohm or more |
-| VREF | 0.55 V, the amplifier's reference, from a buffer of 500 ohm or less with 10 pF at the column |
+| VREF | 0.55 V, the amplifier's reference, from a buffer of 500 ohm or less with 10 pF at the column; quiet: its ripple reaches VAMP with the amplifier's noise gain, as a signal on the column line would, and every rejection figure is measured with a quiet VREF |
 | VRST | 0.07 V; TX, RST and BST low, and the row select's on level, -0.3 V; TX, RST and BST high at AVDD |
 | Photodiode | a pinned diode at TX's source whose pinning voltage VPIN is at most 0.75 V (row vpin_max: the highest VPIN from which a 200 e- packet leaves at most 1 e- behind, at every corner) |
 | Row-select off level | the chip's own rail for the 478 off row-select gates of a column, at or near AVDD in DC, with AVDD's ripple at 1 MHz attenuated by **at least 30 dB** (the benches use two RC sections, about 56 dB). Supply rejection at tt against that attenuation (tools/rail_sweep.sh, a copy of the psrr bench with a bench-side rail; pixel pair, OTA and array extracted): 47.4 dB with a quiet rail, 47.1 at 60 dB, 44.6 at 40 dB, 39.8 at 30 dB, 32.0 at 20 dB (below the 34 dB limit), 12.9 dB with the gates on AVDD itself. This rail is the chip's, not the IP's. |

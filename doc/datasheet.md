@@ -104,7 +104,7 @@ power within its budget.
 | AVDD, DVDD | 1.62 to 1.98 V, separate pins and grounds (AGND, DGND) |
 | Temperature | -20 to 85 C |
 | IREF | 1 uA into bias_gen's IREF, from a source of 200 Mohm or more |
-| VREF | 0.55 V from a buffer of 500 ohm or less, with 10 pF at the column |
+| VREF | 0.55 V from a buffer of 500 ohm or less, with 10 pF at the column; quiet: its ripple reaches VAMP with the amplifier's noise gain, as a signal on the column line would, and every rejection figure is measured with a quiet VREF |
 | VRST | 0.07 V; TX, RST and BST low at -0.3 V, high at AVDD; the row select's on level -0.3 V |
 | Photodiode | a pinned diode at TX's source with VPIN at most 0.75 V (row vpin_max: the highest VPIN from which a 200 e- packet leaves at most 1 e- behind) |
 | Row-select off rail | the chip's rail for the off row-select gates of a column, at or near AVDD in DC, with AVDD's ripple at 1 MHz attenuated by **at least 30 dB** (the benches use two RC sections, about 56 dB). Supply rejection at tt against that attenuation (tools/rail_sweep.sh; pixel pair, OTA and array extracted): 47.4 dB with a quiet rail, 44.6 dB at 40 dB, 39.8 dB at 30 dB, 32.0 dB at 20 dB (below the 34 dB limit), 12.9 dB with the gates on AVDD itself |
@@ -330,6 +330,9 @@ measured CG against the model's own at each corner.
 - The model's coded read noise includes FD's dark current over the CDS interval, whose shot noise
   takes coded frames above the 3 e- stretch at 85 C (the model's table above); the stretch judges
   the .noise estimate, as the specification states it.
+- The psrr rows use the benches' row-select off rail (two RC sections, about 56 dB at 1 MHz). At
+  the least attenuation that the conditions of use allow, 30 dB, rejection is 39.8 dB at tt
+  (tools/rail_sweep.sh), so the 34 dB limit holds and the 40 dB stretch is not met.
 - The dark code at 85 C is over its 10-count row: 11 counts at ss_hot and at ff_hot (3 at tt, 2 at
   ss_cold) in the channel bench, most of it FD's dark current between the reset and signal
   crossings (pixel_cg: 8.2 counts in 2.4 us at ss_hot). A sensor takes it out with its dark rows;
