@@ -316,11 +316,10 @@ README.md's results table unless a row names another run; the pixel pair is extr
        (commit 0863fbe); the rest is FD's dark current, listed under R3 (6.37 and 5.04 counts
        with the boost, the sign-off run of commit 47c30fc).
    * - S1
-     - The stretch needs the benches' off rail; VREF's ripple reaches VAMP with the noise gain,
-       unstated.
-     - Both stated in README.md and the datasheet.
-     - tools/rail_sweep.sh on commit 74584ff; VREF's ripple not benched.
-     - Stated; 39.8 dB at tt, 30 dB rail.
+     - The stretch needs the benches' off rail; VREF's ripple reaches VAMP, unstated.
+     - Stated in README.md and the datasheet.
+     - tools/rail_sweep.sh at tt; VREF's ripple not benched.
+     - Stated; 30 dB rail: 39.6 dB on commit b9714da (39.8 on 74584ff).
 
 Findings of the landed circuit's review left for later
 ------------------------------------------------------
